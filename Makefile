@@ -2,6 +2,7 @@
 
 SHELL       := /bin/bash
 PDK_ROOT    ?= /opt/pdk
+PYTHON_EXE  ?= python3
 XSCHEMRC    := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS       := bohrix_tgate bohrix_ota bohrix_comparator bohrix_bias bohrix_phases
 NETLISTS    := $(CELLS:%=build/xschem/%.spice)
@@ -12,7 +13,7 @@ CONFIG      := signoff/bohrix.toml
 export TMPDIR := /tmp
 export PDK_ROOT
 
-.PHONY: all netlist rtl table typical corners logic test clean
+.PHONY: all netlist rtl table typical corners crossed logic layout core picture test clean
 
 all: netlist rtl
 
@@ -36,19 +37,37 @@ build/rtl/bohrix_cosim.vvp: rtl/bohrix_cosim.sv $(RTL)
 table:
 	tclsh scripts/gen_table.tcl rtl/bohrix_table.sv
 
-# the whole converter at typical
-typical: netlist rtl
-	signoff sim $(CONFIG) convert --corner tt
+# the whole converter at typical, without the mismatch samples
+typical: netlist rtl layout
+	@echo "convert at tt on the extracted core: about 35 minutes of CPU, one core"
+	signoff sim $(CONFIG) convert --corner tt --samples 0
 
 # convert at every corner and under mismatch, recorded in doc/results
-corners: netlist rtl
+corners: netlist rtl layout
 	tclsh scripts/corners.tcl $(CONFIG)
+
+# short benches at the crossings of the specification's ranges, convert at the worst one
+CROSSED_CONVERT ?= ss_1v62_105c
+crossed: netlist rtl layout
+	tclsh scripts/crossed.tcl $(CROSSED_CONVERT)
 
 logic:
 	tclsh scripts/logic_bench.tcl
 
+# the drawn core
+layout: netlist
+	@mkdir -p build/layout
+	magic -dnull -noconsole layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+
+core: layout
+	signoff run signoff/bohrix_core.toml
+
+picture: layout
+	$(PYTHON_EXE) scripts/core_layout_png.py build/layout/bohrix_core.gds doc/img/core_layout.png
+
 # everything CI runs
-test: netlist rtl
+test: netlist rtl layout
 	tclsh tests/run.tcl $(CONFIGS)
 
 clean:

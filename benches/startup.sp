@@ -49,8 +49,60 @@ vloadb loadb 0 pwl(0 0 0.1u 0 1.1u {vdd})
 xloadb iota_b iota_b loadb loadb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cvcmib vcmi_b 0 6p
 
+* reference loop, X held through 1 uF in both copies and GP held as well in D
+vddc vddc 0 {vdd}
+vpdc pdc 0 0
+xbiasc vddc 0 pdc iota_c vcmi_c bohrix_bias
+xbiasd vddc 0 pdc iota_d vcmi_d bohrix_bias
+vloadc loadc 0 {vdd}
+xloadc iota_c iota_c loadc loadc sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vloadd loadd 0 {vdd}
+xloadd iota_d iota_d loadd loadd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cvcmic vcmi_c 0 6p
+cvcmid vcmi_d 0 6p
+vxac xac 0 dc 0 ac 1
+vsensec xac xc 0
+cxc xc xbiasc.x 1u
+vsensed xac xd 0
+cxd xd xbiasd.x 1u
+cgpd xbiasd.gp 0 1u
+
 .control
 set num_threads=1
+
+* reference loop gain, from a started reference only
+op
+let iota_c_ua = -i(vloadc) * 1e6
+let iota_d_ua = -i(vloadd) * 1e6
+if iota_c_ua lt 5 or iota_d_ua lt 5
+  echo "ERROR: a loop copy has no started reference ($&iota_c_ua, $&iota_d_ua uA)"
+  set loopbad = 1
+end
+ac dec 50 1k 1g
+let tref = i(vsensec)/i(vsensed) - 1
+let tref_db = db(tref)
+let tref_ph = 180/pi*cph(tref)
+let ugf_ref = -1
+let ph_ref = -999
+let tref_lf = -999
+meas ac ugf_ref when tref_db=0 fall=1
+meas ac tref_lf find tref_db at=1e3
+if ugf_ref gt 0
+  meas ac ph_ref find tref_ph at=ugf_ref
+end
+if ph_ref gt -900 and tref_lf gt 0 and not $?loopbad
+  let bias_pm = 180 + ph_ref
+  let bias_ugf_mhz = ugf_ref / 1e6
+  * broken at X, which read an ideal break at M5's gate within 0.1 deg at tt, ss and ff
+  echo "bias_phase_margin_deg = $&bias_pm"
+  echo "bias_ugf_mhz = $&bias_ugf_mhz"
+  echo "bias_loop_gain_db = $&tref_lf"
+end
+
+* The loop copies are switched off for the transient, which their 1 uF holds slow to minutes.
+alter vddc dc=0
+alter vloadc dc=0
+alter vloadd dc=0
 save i(vloada) i(vloadb) i(vdda) v(held) v(vcmi_b)
 tran 0.5n 12u 0 1n
 

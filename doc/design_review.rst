@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at
 the worst corner. Each finding below shows its failing case, how much it hurts, what was changed,
 and which test or run now covers it. Findings 10 and 11 come from a second review of the plan
-and were checked against the logic built here.
+and were checked against the logic built here. Findings 12 to 17 come from a review of the
+first whole converter and of its planned repair.
 
 .. list-table::
    :header-rows: 1
@@ -109,6 +110,62 @@ and were checked against the logic built here.
      - PD aborts a conversion: the sequencer returns to idle, BUSY falls, no DONE is given, and
        DOUT and RAW keep their values.
      - ``logic.abort_failures`` (PD in cycle 6, released, then START and a correct code).
+   * - 12
+     - The first residue bent 1.9 mV below the chord of its +0.02 V and +0.55 V residues at
+       +0.33 V (3.2 LSB of DC error at tt). CMPCLK rose 0.4 ns after φ1e fell, the kick moved
+       the OTA outputs by 33 mV and the summing nodes by 12 mV, and φ1 opened 1.1 ns later, so
+       the OTA's 0.65 pF input capacitance carried charge in proportion to the overdrive into φ2.
+     - blocks function_tt and DC linearity
+     - The comparator tracks the OTA outputs through switches of its own onto held nodes and
+       fires only after they open, so its kick never reaches the OTA. Never corrected in the
+       decoder.
+     - ``residue.bend_mv`` (at most 0.6 mV) and ``residue.gain`` from the core's residue bench at
+       every corner, on the extracted core; ``convert.dc_error_lsb`` at every corner and on the
+       mismatch samples.
+   * - 13
+     - The OTA's offset is 3.4 mV at 3 sigma against its 1.5 mV budget, leaving 3.8 mV of the
+       31.6 mV redundancy at tt, and the split at ss and ff was not shown.
+     - eats the redundancy margin
+     - The split is measured at every corner on fixed-seed samples (table below).
+     - The split table below; ``dc_linearity_mismatch``.
+   * - 14
+     - With the comparator isolated, its own kick lands on about 63 fF of input gates, which
+       drop by 0.2 to 0.3 V, and 1 fF of imbalance between the two isolated nets costs 3 to 5 mV
+       of threshold. A bench that drives the comparator through 200 Ω and 1.4 pF no longer
+       measures that circuit.
+     - eats the redundancy and settling margins
+     - A matched 0.3 pF MIM capacitor on each held node, inside the comparator cell, so the
+       comparator bench drives it through its own switches with the phase generator's edges.
+     - ``comparator.offset_mv`` over 30 samples and ``comparator.decision_ns`` at 1 mV, through
+       the switches.
+   * - 15
+     - The 10 µm transmission gate as isolation switch injects as much charge as the kick it
+       removes, and a half that still conducts when the tail closes brings part of finding 12
+       back.
+     - may undo finding 12
+     - Switches of their own (lvt, 1 µm). They open two gate delays after φ1 falls, when Cs, Cf
+       and the summing nodes are already isolated, so their injection lands where nothing is
+       kept, and CMPCLK rises two gate delays after that. A first cut of 0.42 µm switches
+       opening on φ1e left the held capacitors charging at ss through the end of φ1 (see
+       doc/failures.md).
+     - ``residue.bend_mv`` at every corner; the edge order printed by the comparator bench.
+   * - 16
+     - The locked core row passes a broken core: the bent core of finding 12 has residue gains
+       of 1.919 to 1.927, both chord inputs take bit 1, so a stuck decision or a dead VREFN path
+       goes unseen, and a legal comparator offset can flip the +0.02 V chord input.
+     - weakens the core's own sign-off
+     - The residue bench forces the first bit through FORCE and FBIT for every input. Project
+       rows beside the locked one at every corner: bend at most 0.6 mV, the bit-0 chord within
+       0.1 % of the bit-1 chord, and no decision of the wrong sign beyond ±31.6 mV. outp, outn,
+       chbp and chbn are labelled in the layout. The bench runs at reltol = 1e-5.
+     - ``signoff run signoff/bohrix_core.toml`` at every corner.
+   * - 17
+     - "Fire the comparator early" names the wrong edge. A kick before φ1e enters the residue
+       through Cs and Cf at a gain of 1.9, so a comparator fired 5 ns before φ1e leaves about
+       9 mV of residue error.
+     - blocks function_tt if that option is taken
+     - Not taken. The comparator fires after φ1 has closed and behind its own switches.
+     - ``residue.bend_mv`` at every corner.
 
 As built, the comparator reaches 7.8 mV at 3 sigma over 30 samples, inside its 12 mV target,
 but the OTA reaches 3.4 mV at 3 sigma (60 samples at tt) against its 1.5 mV budget, because its

@@ -18,7 +18,7 @@ puts $f "# Convert bench at every corner"
 puts $f ""
 puts $f "Written by scripts/corners.tcl (`make corners`) from `signoff sim $config convert`,"
 puts $f "which ran for [format %.0f $minutes] minutes and exited with status $status."
-puts $f "Figures are from the schematic netlists, with estimated wire loads."
+puts $f "Figures are from the extracted core, with the bias and phase generator as schematics."
 puts $f ""
 puts $f "```"
 puts $f [string trim $output]

@@ -7,10 +7,10 @@
 
 * analog blocks
 xcore AVDD AVSS VINP VINN VREFP VREFN VCM vcmi ibias pda
-+ p1 p1b p1e p2 p2b p2e cmpclk sin sinb scm scmb sho shob forced fbit comp bohrix_core
++ p1 p1b p1e p2 p2b p2e cmpclk trk trkb sin sinb scm scmb sho shob forced fbit comp bohrix_core
 xbias AVDD AVSS pda ibias vcmi bohrix_bias
 xphases AVDD AVSS clka pda sample calshort
-+ p1 p1b p1e p2 p2b p2e cmpclk sin sinb scm scmb sho shob bohrix_phases
++ p1 p1b p1e p2 p2b p2e cmpclk sin sinb scm scmb sho shob trk trkb bohrix_phases
 
 * CLK and PD input buffers, PMOS at L=0.2 for power-down leakage
 xck1n clkb CLK AVSS AVSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1

@@ -1,12 +1,13 @@
 * bohrix_core: radix-1.9 MDAC with its OTA, comparator, switches and reference select
 
 .subckt bohrix_core AVDD AVSS VINP VINN VREFP VREFN VCM VCMI IBIAS PD
-+ P1 P1B P1E P2 P2B P2E CMPCLK SIN SINB SCM SCMB SHO SHOB FORCE FBIT COMP
++ P1 P1B P1E P2 P2B P2E CMPCLK TRK TRKB SIN SINB SCM SCMB SHO SHOB FORCE FBIT COMP
 
 * amplifier and comparator
 * OUTP - OUTN = A (INP - INN): the P half's capacitors return to INN
 xota AVDD AVSS sumn sump outp outn VCM IBIAS P1 P1B P2 P2B PD bohrix_ota
-xcmp AVDD AVSS outp outn CMPCLK COMP compb valid bohrix_comparator
+* the comparator tracks the outputs through its own switches
+xcmp AVDD AVSS outp outn CMPCLK COMP compb valid TRK TRKB bohrix_comparator
 
 * capacitors, plain area ratio Cs:Cf = 0.9:1 on one width; c0 (capm) on the summing side
 * Cf 19.35 um x 19.35 um effective, 0.749 pF
@@ -92,19 +93,5 @@ xrnp5 rnb validd rnm AVDD sky130_fd_pr__pfet_01v8 L=0.2 W=2 nf=1 ad=0.58 as=0.58
 xrnp6 rnb compb rnm AVDD sky130_fd_pr__pfet_01v8 L=0.2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xrnin rn rnb AVSS AVSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
 xrnip rn rnb AVDD AVDD sky130_fd_pr__pfet_01v8 L=0.2 W=1.68 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 nrd=0.173 nrs=0.173 sa=0 sb=0 sd=0 mult=1 m=1
-
-* estimated wire loads
-cwop outp AVSS 50f
-cwon outn AVSS 50f
-cwsp sump AVSS 15f
-cwsn sumn AVSS 15f
-cwtp ctp AVSS 10f
-cwtn ctn AVSS 10f
-cwhp chtp AVSS 10f
-cwhn chtn AVSS 10f
-cwbp chbp AVSS 20f
-cwbn chbn AVSS 20f
-cwcp csbp AVSS 15f
-cwcn csbn AVSS 15f
 
 .ends bohrix_core

@@ -12,6 +12,42 @@ C {ipin.sym} -400 260 0 0 {name=p5 lab=CLK}
 C {opin.sym} -200 100 0 0 {name=p6 lab=OUTP}
 C {opin.sym} -200 140 0 0 {name=p7 lab=OUTN}
 C {opin.sym} -200 180 0 0 {name=p8 lab=VALID}
+C {ipin.sym} -400 300 0 0 {name=p9 lab=TRK}
+C {ipin.sym} -400 340 0 0 {name=p10 lab=TRKB}
+T {input isolation} 0 -410 0 0 0.35 0.35 {}
+T {The switches open before CLK rises, so the latch kicks only the held nodes and never the source.} 1000 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -300 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 120 -330 0 1 {name=l401 lab=INP}
+C {lab_pin.sym} 80 -300 0 0 {name=l402 lab=TRK}
+C {lab_pin.sym} 120 -300 0 1 {name=l403 lab=VSS}
+C {lab_pin.sym} 120 -270 0 1 {name=l404 lab=INPH}
+T {3 ns with the 0.3 pF at ss, so the hold sees no slow load} 180 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -300 0 0 {name=M35 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 -330 0 1 {name=l405 lab=INPH}
+C {lab_pin.sym} 500 -300 0 0 {name=l406 lab=TRKB}
+C {lab_pin.sym} 540 -300 0 1 {name=l407 lab=VDD}
+C {lab_pin.sym} 540 -270 0 1 {name=l408 lab=INP}
+T {lvt for the top of the range, matched to the NMOS} 600 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 -300 0 0 {name=M36 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 960 -330 0 1 {name=l409 lab=INN}
+C {lab_pin.sym} 920 -300 0 0 {name=l410 lab=TRK}
+C {lab_pin.sym} 960 -300 0 1 {name=l411 lab=VSS}
+C {lab_pin.sym} 960 -270 0 1 {name=l412 lab=INNH}
+T {3 ns with the 0.3 pF at ss, so the hold sees no slow load} 1020 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 -300 0 0 {name=M37 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1380 -330 0 1 {name=l413 lab=INNH}
+C {lab_pin.sym} 1340 -300 0 0 {name=l414 lab=TRKB}
+C {lab_pin.sym} 1380 -300 0 1 {name=l415 lab=VDD}
+C {lab_pin.sym} 1380 -270 0 1 {name=l416 lab=INN}
+T {lvt for the top of the range, matched to the NMOS} 1440 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 -300 0 0 {name=C1 model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1780 -330 0 0 {name=l417 lab=INPH}
+C {lab_pin.sym} 1780 -270 0 0 {name=l418 lab=VSS}
+T {0.3 pF, five times the pair} 1820 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -300 0 0 {name=C2 model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 -330 0 0 {name=l419 lab=INNH}
+C {lab_pin.sym} 2100 -270 0 0 {name=l420 lab=VSS}
+T {0.3 pF, five times the pair} 2140 -320 0 0 0.2 0.2 {}
 T {StrongARM latch} 0 110 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 170 0 1 {name=l1 lab=TAIL}
@@ -21,13 +57,13 @@ C {lab_pin.sym} 120 230 0 1 {name=l4 lab=VSS}
 T {tail switch, sets integration current} 200 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 200 0 0 {name=M2 L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l5 lab=XA}
-C {lab_pin.sym} 500 200 0 0 {name=l6 lab=INP}
+C {lab_pin.sym} 500 200 0 0 {name=l6 lab=INPH}
 C {lab_pin.sym} 540 200 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 540 230 0 1 {name=l8 lab=TAIL}
 T {input pair, area for 12 mV offset at 3 sigma} 620 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 200 0 0 {name=M3 L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 960 170 0 1 {name=l9 lab=XB}
-C {lab_pin.sym} 920 200 0 0 {name=l10 lab=INN}
+C {lab_pin.sym} 920 200 0 0 {name=l10 lab=INNH}
 C {lab_pin.sym} 960 200 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 960 230 0 1 {name=l12 lab=TAIL}
 T {input pair, area for 12 mV offset at 3 sigma} 1040 180 0 0 0.2 0.2 {}

@@ -22,5 +22,5 @@ C {lab_pin.sym} 560 130 0 1 {name=l_M2_S lab=A}
 C {lab_pin.sym} 520 160 0 0 {name=l_M2_G lab=ENB}
 C {lab_pin.sym} 560 190 0 1 {name=l_M2_D lab=B}
 C {lab_pin.sym} 560 160 0 1 {name=l_M2_B lab=VDD}
-T {lvt at its minimum L, carries
-the mid-range where M1 is off} 500 205 0 0 0.2 0.2 {}
+T {lvt at its minimum L, 13 um shares the 1.76 kohm
+worst case with M1} 500 205 0 0 0.2 0.2 {}

@@ -19,11 +19,29 @@ bvcmi VSS vcmi_state i = ({bias_vcmi} * v(awake) * v(powered) - v(vcmi_state))
 + / (time < 5u ? {bias_tau_vcmi1} : {bias_tau_vcmi2})
 cvcmi vcmi_state VSS 1
 
+* reference loop through X and GP, two poles
+* Its nodes sit at 0 V and touch nothing else.
+rx X VSS {bias_rx}
+cx X VSS {bias_cx}
+rgp GP VSS {bias_rgp}
+cgp GP VSS {bias_cgp}
+gforward VSS GP X VSS {bias_gx}
+greturn X VSS GP VSS {bias_ggp}
+
+* VCMI buffer from VR, a pole in amp and a current (bias_go) or voltage (bias_vgain) output
+* It follows VCMI's deviation from vcmi_state, so with bias_vgm = 0 it is absent.
+rvr VR VSS 1meg
+bamp VSS amp i = {bias_vgm} * (v(VR, VSS) - v(VCMI, VSS) + v(vcmi_state, VSS))
+ramp amp VSS {bias_ramp}
+camp amp VSS {bias_camp}
+
 * outputs
 * IOTA needs 0.2 V of headroom, and its leakage can differ with PD high.
 biota IOTA VSS i = ({bias_iota} * v(wake) * v(supply) + (v(awake) > 0.5 ? {bias_leak} : {bias_leak_pd}))
 + * min(1, max(0, v(IOTA, VSS) / 0.2))
 bdraw VDD VSS i = {bias_idd} * v(wake) * v(supply) + {bias_ipd}
-evcmi vcmi_out VSS vcmi_state VSS 1
+bvcmi_out vcmi_out VSS v = v(vcmi_state, VSS) + {bias_vgain} * v(amp, VSS)
 rvcmi vcmi_out VCMI {bias_rout}
+bvcmi_go VSS VCMI i = {bias_go} * v(amp, VSS)
+cvcmi_out VCMI VSS {bias_cout}
 .ends bohrix_bias

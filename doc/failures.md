@@ -126,6 +126,30 @@ Each entry is a failure met while building bohrix, with its cause and the fix.
   solver, and KLU took 10 % less time than the default on an 8 µs window, so it is on too.
   The phase generator's transistors and edges set the step count; the next saving is there.
 
+## MDAC
+
+- **First-residue bend from the comparator's kick.** The first whole converter missed the DC
+  row at tt with 3.217 LSB. Its first residue bent up to 1.9 mV below the chord through the
+  +0.02 V and +0.55 V residues, with the bend unchanged at reltol = 1e-5 and with the clock
+  period doubled. Fed through ideal unity buffers in a scratch copy, the comparator left a bend
+  of 0.12 mV, so the kick was the cause. CMPCLK rose 0.4 ns after φ1e fell, the StrongARM's
+  kick moved the OTA outputs by 33 mV and the summing nodes by 12 mV, and φ1 opened 1.1 ns
+  later, before the hold loop had recovered. The OTA's 0.65 pF input capacitance then carried
+  9.8 mV of differential charge into φ2, in proportion to the comparator's overdrive, which
+  gave both the bend and 1.5 % of excess residue gain. The comparator now tracks the OTA
+  outputs through switches of its own onto matched 0.3 pF MIM capacitors, and it fires only
+  after those switches are open, so its kick lands on the held nodes alone.
+- **Held nodes that loaded the hold.** The first isolation used minimum lvt switches
+  (0.42 µm) that opened on φ1e. At ss and −40 °C they conduct only some tens of kΩ at
+  mid-range, so the 0.3 pF held capacitors were still charging when φ1 closed. The hold loop
+  supplied that current through its 3 kΩ closed-loop output impedance, and the held value kept
+  about 1e-3 of the step from the previous residue. The residue bench showed this as 1.08 mV of
+  scatter at ss, with the inputs in alternating order, and a scratch run without the held
+  capacitors settled the hold twice as fast. The switches are now 1 µm wide (about 3 ns with
+  the held capacitor at ss) and open two gate delays after φ1 falls. At that point Cs, Cf and
+  the summing nodes are already isolated, so the larger switch's charge injection lands where
+  nothing is kept. CMPCLK waits two more gate delays.
+
 ## Open
 
 - **DC linearity at tt.** The CI run on a clean clone (commit a59fb18) gives 3.217 LSB at tt,
