@@ -167,10 +167,50 @@ first whole converter and of its planned repair.
      - Not taken. The comparator fires after φ1 has closed and behind its own switches.
      - ``residue.bend_mv`` at every corner.
 
-As built, the comparator reaches 7.8 mV at 3 sigma over 30 samples, inside its 12 mV target,
-but the OTA reaches 3.4 mV at 3 sigma (60 samples at tt) against its 1.5 mV budget, because its
-input pair must be an lvt device at VCMI = 0.5 V. The split of finding 1 then comes to
-7.8 + 3.2 × 3.4 + 4 + 5 = 27.8 mV of the 31.6 mV margin (see doc/failures.md).
+As built, the comparator decides on held copies of the OTA outputs, behind switches that the
+phase generator opens after φ1 falls and before CMPCLK rises. Over 30 fixed-seed samples
+(seeds 1 to 30) its offset is 5.9 mV at tt, 5.8 mV at ss and 6.0 mV at ff (the larger of
+mean ± 3 sigma), inside its 12 mV target. The OTA reaches 3.3 to 3.4 mV against its 1.5 mV
+budget, because its input pair must be an lvt device at VCMI = 0.5 V. The OTA offset was read
+open loop in the hold phase, with a DC servo on its inputs that holds the outputs equal. The
+split of finding 1 at each corner, in mV, as printed by ``tclsh scripts/split.tcl`` on the
+schematic netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - OTA 3σ
+     - 3.2 × OTA
+     - comparator 3σ
+     - charge injection
+     - settling and kickback
+     - sum
+     - left of 31.6
+   * - tt
+     - 3.33
+     - 10.66
+     - 5.91
+     - 4.00
+     - 5.00
+     - 25.57
+     - 6.03
+   * - ss
+     - 3.27
+     - 10.47
+     - 5.78
+     - 4.00
+     - 5.00
+     - 25.25
+     - 6.35
+   * - ff
+     - 3.40
+     - 10.88
+     - 6.01
+     - 4.00
+     - 5.00
+     - 25.89
+     - 5.71
 
 Left open by the review: whether the input transmission gates conduct well enough at ss,
 1.62 V and −40 °C. The switch bench sweeps the sampling gate from 0.6 V to 1.2 V at every

@@ -1,49 +1,68 @@
 #!/usr/bin/env tclsh
-# Runs each block's short bench at every crossing of crossed/bohrix_crossed.toml, then the
-# convert bench at one crossing, and records what they printed in doc/results/crossed.md.
+# Runs each block's short bench at every crossing of crossed/bohrix_crossed.toml and the convert
+# bench at one crossing, then records what they printed in doc/results/crossed.md.
 #
-# Usage: tclsh scripts/crossed.tcl CONVERT_CROSSING ?CORES?
+# Usage: tclsh scripts/crossed.tcl CONVERT_CROSSING ?CORES? ?BENCH ...?
+# With benches named, only those run; the record is written from every bench's last log.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set config crossed/bohrix_crossed.toml
-set convert_at [lindex $argv 0]
-set cores [expr {[llength $argv] > 1 ? [lindex $argv 1] : 4}]
+set all {tgate comparator loop startup standby residue convert}
+lassign $argv convert_at cores
 if {$convert_at eq ""} {
-    puts stderr "usage: crossed.tcl CONVERT_CROSSING ?CORES?"
+    puts stderr "usage: crossed.tcl CONVERT_CROSSING ?CORES? ?BENCH ...?"
     exit 2
 }
+if {$cores eq ""} { set cores 4 }
+set benches [lrange $argv 2 end]
+if {$benches eq ""} { set benches $all }
+file mkdir build/signoff/crossed
 
-proc run {args} {
-    set started [clock seconds]
-    set status [catch {exec signoff sim {*}$args 2>@1} output]
-    return [list $status [expr {([clock seconds] - $started) / 60.0}] $output]
-}
-
-set sections {}
 set failed 0
-foreach bench {tgate comparator loop startup standby residue} {
-    puts "crossed: $bench"
-    lassign [run $config $bench -j $cores --samples 0 --out build/signoff/crossed/$bench] status minutes output
+foreach bench $benches {
+    if {$bench ni $all} {
+        puts stderr "crossed: no bench $bench"
+        exit 2
+    }
+    if {$bench eq "convert"} {
+        set command [list signoff sim $config convert --corner $convert_at --samples 0 --out build/signoff/crossed/convert]
+    } else {
+        set command [list signoff sim $config $bench -j $cores --samples 0 --out build/signoff/crossed/$bench]
+    }
+    puts "crossed: $command"
+    set started [clock seconds]
+    set status [catch {exec {*}$command 2>@1} output]
+    set minutes [expr {([clock seconds] - $started) / 60.0}]
     if {$status} { incr failed }
-    lappend sections $bench $status $minutes "signoff sim $config $bench -j $cores --samples 0" $output
+    set f [open build/signoff/crossed/$bench.log w]
+    puts $f [list [lrange $command 0 end-2] $status $minutes]
+    puts $f [string trim $output]
+    close $f
 }
-puts "crossed: convert at $convert_at"
-lassign [run $config convert --corner $convert_at --samples 0 --out build/signoff/crossed/convert] status minutes output
-if {$status} { incr failed }
-lappend sections convert $status $minutes "signoff sim $config convert --corner $convert_at --samples 0" $output
 
+# the record, from the last log of every bench
 file mkdir doc/results
 set f [open doc/results/crossed.md w]
 puts $f "# Benches at the crossed corners"
 puts $f ""
-puts $f "Written by scripts/crossed.tcl (`make crossed`). Each block below is what the command"
-puts $f "named above it printed, failures included. The core is the extracted layout; the bias"
-puts $f "and phase generator are schematics."
-foreach {bench status minutes command output} $sections {
+puts $f "Written by scripts/crossed.tcl (`make crossed`). Each section is what the command named in"
+puts $f "it printed, failures included. The core is the extracted layout; the bias and the phase"
+puts $f "generator are schematics."
+foreach bench $all {
     puts $f ""
     puts $f "## $bench"
     puts $f ""
+    set path build/signoff/crossed/$bench.log
+    if {![file exists $path]} {
+        puts $f "Not run."
+        incr failed
+        continue
+    }
+    set log [open $path]
+    lassign [gets $log] command status minutes
+    set output [read $log]
+    close $log
     puts $f "`$command` ran for [format %.0f $minutes] minutes and exited with status $status."
     puts $f ""
     puts $f "```"

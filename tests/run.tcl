@@ -44,12 +44,27 @@ puts $output
 result logic_bench [expr {$status == 0 && [regexp -line {^failures = 0$} $output] &&
                           [regexp -line {^reset_unknowns = 0$} $output]}]
 
-# sign-off, whole, on each configuration
-foreach config $argv {
+# sign-off, whole, on every configuration at once; each one's output is printed when it ends
+proc collect {config pipe} {
+    global output running
+    append output($config) [read $pipe]
+    if {![eof $pipe]} return
+    fconfigure $pipe -blocking 1
+    set status [catch {close $pipe}]
     puts "signoff run $config"
-    set status [catch {exec signoff run $config >@stdout 2>@stderr}]
+    puts -nonewline $output($config)
     result "signoff $config" [expr {$status == 0}]
+    incr running -1
 }
+set running 0
+foreach config $argv {
+    set output($config) ""
+    set pipe [open [list | signoff run $config 2>@1] r]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list collect $config $pipe]
+    incr running
+}
+while {$running > 0} { vwait running }
 
 puts "\nsignoff/pending:"
 if {[file exists signoff/pending]} {

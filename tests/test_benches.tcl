@@ -15,11 +15,14 @@ set kit [file join $pdk sky130A libs.tech combined sky130.lib.spice]
 # stand-in defaults
 set defaults {
     comparator {cmp_offset 5m cmp_delay_p 1n cmp_delay_n 1.6n cmp_sign 1 cmp_decides 1 cmp_valid 1}
+    phases {ph_trk_delay 0.8n ph_trkb_delay 0.9n ph_cmpclk_delay 1.3n}
     bias {bias_iota 10u bias_idd 30u bias_ipd 0.25u bias_vcmi 0.5 bias_rout 100 bias_ramp_starts 1
           bias_leak 0 bias_leak_pd 0 bias_tau_wake1 100n bias_tau_wake2 60n bias_tau_ramp 40n
-          bias_tau_vcmi1 120n bias_tau_vcmi2 80n}
+          bias_tau_vcmi1 120n bias_tau_vcmi2 80n bias_rx 100meg bias_cx 2p bias_rgp 10k bias_cgp 4p
+          bias_gx 40u bias_ggp 40u bias_vgm 0 bias_ramp 1meg bias_camp 1p bias_vgain 0 bias_go 0 bias_cout 1f}
     tgate {tg_enable 1 tg_ohm 1k tg_rise 0 tg_bump 0}
     macro {sb_avdd 2u sb_active 200u sb_settle 50u sb_refp 0.3u sb_refn -0.2u sb_vcm 0.1u sb_dvdd 10u}
+    residue_core {core_hold 0.98 core_gain 1.9 core_sign 1}
 }
 
 # The start-up bench's gates stand in always on, so the summing node's 2 mV reaches VCMI as a DC load.
@@ -27,13 +30,15 @@ set bench_params {startup {tg_enable 0}}
 
 # cases: bench, stand-in files, parameters that differ from the defaults
 set cases {
-    comparator_positive {bench comparator cells comparator params {}}
-    comparator_negative {bench comparator cells comparator
+    comparator_positive {bench comparator cells {comparator phases} params {}}
+    comparator_negative {bench comparator cells {comparator phases}
                          params {cmp_offset -5m cmp_delay_p 1.6n cmp_delay_n 1n}}
-    comparator_swapped {bench comparator cells comparator params {cmp_sign -1}}
-    comparator_undecided {bench comparator cells comparator params {cmp_decides 0}}
-    comparator_no_valid {bench comparator cells comparator params {cmp_valid 0}}
-    comparator_out_of_range {bench comparator cells comparator params {cmp_offset 80m}}
+    comparator_swapped {bench comparator cells {comparator phases} params {cmp_sign -1}}
+    comparator_undecided {bench comparator cells {comparator phases} params {cmp_decides 0}}
+    comparator_no_valid {bench comparator cells {comparator phases} params {cmp_valid 0}}
+    comparator_out_of_range {bench comparator cells {comparator phases} params {cmp_offset 80m}}
+    comparator_early_clock {bench comparator cells {comparator phases} params {ph_cmpclk_delay 0.5n}}
+    comparator_no_phases {bench comparator cells comparator params {}}
 
     startup_first_wake {bench startup cells {bias tgate} params {}}
     startup_second_wake {bench startup cells {bias tgate}
@@ -43,6 +48,19 @@ set cases {
     startup_no_ramp_start {bench startup cells {bias tgate} params {bias_ramp_starts 0}}
     startup_dead {bench startup cells {bias tgate}
                   params {bias_iota 0 bias_idd 0 bias_leak 2p bias_leak_pd 1p}}
+    startup_ringing {bench startup cells {bias tgate} params {bias_cgp 16p}}
+    startup_no_loop {bench startup cells {bias tgate} params {bias_gx 0}}
+
+    loop_vcmi_light {bench loop cells {ota bias}
+                     params {bias_vgm 1u bias_camp 2.24p bias_go 0.8u bias_rout 1e9 bias_cout 2p}}
+    loop_vcmi_heavy {bench loop cells {ota bias}
+                     params {bias_vgm 1u bias_camp 398p bias_vgain 100 bias_rout 1meg bias_cout 0.2p}}
+    loop_vcmi_middle {bench loop cells {ota bias}
+                      params {bias_vgm 1u bias_camp 7p bias_vgain 10 bias_rout 10meg bias_cout 1f}}
+    loop_vcmi_no_loop {bench loop cells {ota bias} params {}}
+    loop_vcmi_dead {bench loop cells {ota bias}
+                    params {bias_vgm 1u bias_camp 2.24p bias_go 0.8u bias_rout 1e9 bias_cout 2p bias_iota 0}}
+    loop_no_bias {bench loop cells ota params {}}
 
     tgate_flat {bench tgate cells tgate params {}}
     tgate_low_end {bench tgate cells tgate params {tg_ohm 2.5k tg_rise -1.5k}}
@@ -50,6 +68,10 @@ set cases {
     tgate_middle {bench tgate cells tgate params {tg_ohm 1.2k tg_bump 600}}
     tgate_off {bench tgate cells tgate params {tg_enable -1}}
     tgate_missing {bench tgate cells {} params {}}
+
+    residue_known {bench residue cells residue_core params {}}
+    residue_swapped {bench residue cells residue_core params {core_sign -1}}
+    residue_missing {bench residue cells {} params {}}
 
     standby_known {bench standby cells macro params {}}
     standby_signs {bench standby cells macro params {sb_refp -0.4u sb_refn 0.25u sb_vcm -0.15u}}
@@ -181,16 +203,26 @@ proc strobed {time} {
 }
 proc vcmi_settled {start tau} { expr {[strobed [expr {$start + $tau * log(500.0)}]] - $start} }
 
-# comparator
+# comparator, with TRK falling 0.8 ns, TRKB rising 0.9 ns and CMPCLK rising 1.3 ns after CLK falls
 test comparator-positive {+5 mV offset, OUTP after 1.0 ns and OUTN after 1.6 ns} -body {
     list [near [figure comparator_positive offset_mv] 5.0 0.03] \
-         [near [figure comparator_positive decision_ns] 1.6 0.02]
-} -result {1 1}
+         [near [figure comparator_positive decision_ns] 1.6 0.02] \
+         [near [figure comparator_positive trk_to_cmpclk_ns] 0.5 0.02] \
+         [near [figure comparator_positive trkb_to_cmpclk_ns] 0.4 0.02]
+} -result {1 1 1 1}
 
 test comparator-negative {-5 mV offset, OUTP after 1.6 ns and OUTN after 1.0 ns} -body {
     list [near [figure comparator_negative offset_mv] -5.0 0.03] \
-         [near [figure comparator_negative decision_ns] 1.6 0.02]
-} -result {1 1}
+         [near [figure comparator_negative decision_ns] 1.6 0.02] \
+         [near [figure comparator_negative trk_to_cmpclk_ns] 0.5 0.02] \
+         [near [figure comparator_negative trkb_to_cmpclk_ns] 0.4 0.02]
+} -result {1 1 1 1}
+
+test comparator-early-clock {CMPCLK rising 0.5 ns after CLK falls, ahead of both switch edges} -body {
+    list [near [figure comparator_early_clock trk_to_cmpclk_ns] -0.3 0.02] \
+         [near [figure comparator_early_clock trkb_to_cmpclk_ns] -0.4 0.02] \
+         [near [figure comparator_early_clock offset_mv] 5.0 0.03]
+} -result {1 1 1}
 
 test comparator-swapped {swapped outputs give no figure} -body {
     list [refused comparator_swapped offset_mv] [refused comparator_swapped decision_ns]
@@ -206,6 +238,10 @@ test comparator-no-valid {VALID that never rises gives no figure} -body {
 
 test comparator-out-of-range {an 80 mV offset, beyond the search range, gives no figure} -body {
     list [refused comparator_out_of_range offset_mv] [refused comparator_out_of_range decision_ns]
+} -result {1 1}
+
+test comparator-no-phases {no phase generator gives no figure} -body {
+    list [refused comparator_no_phases offset_mv] [refused comparator_no_phases trk_to_cmpclk_ns]
 } -result {1 1}
 
 # bias start-up
@@ -260,6 +296,79 @@ test startup-dead {a bias whose output only leaks, 2 pA awake and 1 pA down, giv
     list [refused startup_dead start_us] [refused startup_dead start_wake_us]
 } -result {1 1}
 
+# Phase margin and unity-gain frequency (MHz) of gain / ((1 + jf/f1)(1 + jf/f2)), the crossing found by bisection
+proc two_pole {gain f1 f2} {
+    set low 1.0
+    set high 1e10
+    for {set i 0} {$i < 200} {incr i} {
+        set f [expr {sqrt($low * $high)}]
+        if {$gain / sqrt((1 + ($f / $f1) ** 2) * (1 + ($f / $f2) ** 2)) > 1} { set low $f } else { set high $f }
+    }
+    set degrees [expr {180 / acos(-1)}]
+    list [expr {180 - (atan($low / $f1) + atan($low / $f2)) * $degrees}] [expr {$low / 1e6}]
+}
+proc pole {r c} { expr {1 / (2 * acos(-1) * $r * $c)} }
+
+# bias reference loop: 40 uS each way, 100 Mohm and 2 pF at X, 10 kohm at GP
+test startup-bias-loop {GP pole at 4 MHz (4 pF) and at 1 MHz (16 pF), 73.0 and 47.0 deg} -body {
+    set gain [expr {40e-6 * 40e-6 * 100e6 * 10e3}]
+    lassign [two_pole $gain [pole 100e6 2e-12] [pole 10e3 4e-12]] margin ugf
+    lassign [two_pole $gain [pole 100e6 2e-12] [pole 10e3 16e-12]] ringing ringing_ugf
+    list [near [figure startup_first_wake bias_phase_margin_deg] $margin 0.1] \
+         [near [figure startup_first_wake bias_ugf_mhz] $ugf [expr {0.01 * $ugf}]] \
+         [near [figure startup_ringing bias_phase_margin_deg] $ringing 0.1] \
+         [near [figure startup_ringing bias_ugf_mhz] $ringing_ugf [expr {0.01 * $ringing_ugf}]]
+} -result {1 1 1 1}
+
+test startup-no-loop {a reference loop without gain gives no phase margin} -body {
+    refused startup_no_loop bias_phase_margin_deg
+} -result 1
+
+test startup-dead-loop {a reference that never started gives no phase margin} -body {
+    refused startup_dead bias_phase_margin_deg
+} -result 1
+
+# VCMI buffer. The bench adds 100 fF of wire and, through its switches, 2 x 1.425 pF (P1E) or
+# 2 x 1.5 pF (P2E). The switches' own few fF are left out of the expected values.
+proc vcmi_loads {own} { list [expr {$own + 0.1e-12}] [expr {$own + 2.95e-12}] [expr {$own + 3.1e-12}] }
+
+test loop-vcmi-light {current output into 1 Gohm, the unloaded state worst} -body {
+    set margins {}
+    foreach load [vcmi_loads 2e-12] { lappend margins [two_pole 800 [pole 1e6 2.24e-12] [pole 1e9 $load]] }
+    lassign $margins neither p1e p2e
+    list [expr {[lindex $p1e 0] - [lindex $neither 0] > 10}] \
+         [near [figure loop_vcmi_light vcmi_phase_margin_deg] [lindex $neither 0] 0.1] \
+         [near [figure loop_vcmi_light vcmi_ugf_mhz] [lindex $neither 1] [expr {0.01 * [lindex $neither 1]}]]
+} -result {1 1 1}
+
+test loop-vcmi-heavy {voltage output through 1 Mohm, the P2E load worst} -body {
+    set margins {}
+    foreach load [vcmi_loads 0.2e-12] { lappend margins [lindex [two_pole 100 [pole 1e6 398e-12] [pole 1e6 $load]] 0] }
+    lassign $margins neither p1e p2e
+    list [expr {$p1e - $p2e > 0.5 && $neither - $p2e > 0.5}] \
+         [near [figure loop_vcmi_heavy vcmi_phase_margin_deg] $p2e 0.1]
+} -result {1 1}
+
+test loop-vcmi-middle {voltage output through 10 Mohm, its pole below the amplifier's, the P1E load worst} -body {
+    set margins {}
+    foreach load [vcmi_loads 1e-15] { lappend margins [lindex [two_pole 10 [pole 1e6 7e-12] [pole 10e6 $load]] 0] }
+    lassign $margins neither p1e p2e
+    list [expr {$p2e - $p1e > 0.5 && $neither - $p1e > 0.5}] \
+         [near [figure loop_vcmi_middle vcmi_phase_margin_deg] $p1e 0.1]
+} -result {1 1}
+
+test loop-vcmi-no-loop {a VCMI output that ignores VR gives no phase margin} -body {
+    refused loop_vcmi_no_loop vcmi_phase_margin_deg
+} -result 1
+
+test loop-vcmi-dead {a reference that never started gives no VCMI phase margin} -body {
+    refused loop_vcmi_dead vcmi_phase_margin_deg
+} -result 1
+
+test loop-no-bias {no bias cell gives no VCMI phase margin} -body {
+    refused loop_no_bias vcmi_phase_margin_deg
+} -result 1
+
 # transmission gate
 test tgate-flat {1 kohm everywhere} -body {
     near [figure tgate_flat ron_max_ohm] 1000 1
@@ -285,6 +394,28 @@ test tgate-off {a gate that EN turns off gives no figure or one above 1 Mohm} -b
 test tgate-missing {no gate cell gives no figure} -body {
     refused tgate_missing ron_max_ohm
 } -result 1
+
+# residue: the deck's records, read by its figure script
+proc residue_figure {name figure} {
+    global root work runs
+    if {[dict get $runs $name status] != 0} { return missing }
+    if {[catch {exec tclsh [file join $root scripts residue_figures.tcl] [file join $work $name] 2>@1} output]} { return missing }
+    if {![regexp -line "^$figure = (\\S+)\\s*$" $output -> value]} { return missing }
+    return $value
+}
+
+test residue-known {hold 0.98 and step gain 1.9 read at the end of each phase give a chord of 1.862} -body {
+    list [near [residue_figure residue_known gain] 1.862 0.0005] [near [residue_figure residue_known hold_gain] 0.98 0.0005] \
+        [near [residue_figure residue_known bend_mv] 0 0.01] [residue_figure residue_known wrong_decisions]
+} -result {1 1 1 0}
+
+test residue-swapped {a comparator of the wrong sign counts every input beyond the margin} -body {
+    residue_figure residue_swapped wrong_decisions
+} -result 10
+
+test residue-missing {no core gives no figure} -body {
+    residue_figure residue_missing gain
+} -result missing
 
 # standby
 test standby-known {2 uA from AVDD, 0.3 uA into VREFP, 0.2 uA out of VREFN, 0.1 uA into VCM} -body {

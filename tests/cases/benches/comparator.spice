@@ -1,6 +1,6 @@
 * comparator stand-in with a set offset and a VALID delay for each polarity
 
-.subckt bohrix_comparator VDD VSS INP INN CLK OUTP OUTN VALID
+.subckt bohrix_comparator VDD VSS INP INN CLK OUTP OUTN VALID TRK TRKB
 * cmp_sign = -1 swaps the outputs
 bwin win VSS v = {cmp_sign} * (v(INP, INN) - {cmp_offset}) > 0 ? 1 : 0
 
@@ -19,4 +19,8 @@ rseen seen VSS 1g
 boutp OUTP VSS v = {cmp_decides} * (v(win) > 0.5 ? v(seen, VSS) : 0)
 boutn OUTN VSS v = {cmp_decides} * (v(win) > 0.5 ? 0 : v(seen, VSS))
 bvalid VALID VSS v = {cmp_valid} * v(clocked, VSS)
+
+* isolation switch gates
+ctrk TRK VSS 2f
+ctrkb TRKB VSS 2f
 .ends bohrix_comparator

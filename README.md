@@ -22,7 +22,8 @@ ratio and the OTA needs only moderate gain.
           |                   ^   residue   |          | valid    |
           |   bohrix_bias ----+  (hold/amp) +--> Cs reference     |
           |   (IOTA, VCMI)                       select (P2.valid)|
-          |   bohrix_phases: P1, P2, P1E, P2E, CMPCLK, SIN, SHO   |
+          |   bohrix_phases: P1, P2, P1E, P2E, CMPCLK, TRK, SIN,  |
+          |   SHO                                                 |
           +------------------------^------------------------------+
                                    | SAMPLE CALSHORT FORCE FBIT
           +------------------------+------------------------------+
@@ -36,8 +37,10 @@ ratio and the OTA needs only moderate gain.
 
 A conversion takes 17 cycles of the 4.25 MHz clock. In cycle 0 the hold capacitor Ch samples
 the input on its bottom plate. In each of cycles 1 to 16 the OTA first holds the last residue by
-flipping Ch around itself while Cs and Cf sample its output, and the comparator decides at the
-end of that phase. In the second phase Cf closes the loop, Cs switches to VREFP or VREFN by the
+flipping Ch around itself while Cs and Cf sample its output. The comparator tracks the OTA
+outputs through small switches of its own onto two 0.3 pF capacitors. These switches open just
+after the hold phase ends, and the comparator fires behind them, so its kick never reaches the
+OTA or the summing nodes. In the second phase Cf closes the loop, Cs switches to VREFP or VREFN by the
 decision, and Ch samples the new residue, V(L+1) = β·V(L) − (β − 1)·(2·b(L) − 1)·Vref. The
 logic weighs the 16 raw bits with the column of its radix table nearest the estimated radix and
 rounds to 12 bits.
@@ -74,17 +77,25 @@ reported radix is 1.84·1.0005^(RADIX/4).
 | bohrix_comparator | xschem | xschem/bohrix_comparator.sch |
 | bohrix_bias | xschem | xschem/bohrix_bias.sch |
 | bohrix_phases | xschem | xschem/bohrix_phases.sch |
-| bohrix_core | SPICE | spice/bohrix_core.spice |
+| bohrix_core | SPICE, layout | spice/bohrix_core.spice, drawn by layout/core.tcl in Magic |
 | bohrix | SPICE | spice/bohrix.spice |
 | bohrix_logic | SystemVerilog | rtl/ (the radix table rtl/bohrix_table.sv is written by scripts/gen_table.tcl) |
 
 The transistor benches run the logic through ngspice's d_cosim with Icarus Verilog; it enters
 the analog through XSPICE bridges with set delays and transistor drivers.
 
+The core is drawn: the OTA, the comparator, the switches, the reference select and the MIM
+capacitors, with both input pairs common-centroid and the two halves mirrored about one axis.
+Every bench that instantiates the core simulates its extracted netlist (capacitance only), and
+the bias generator and the phase generator stay schematics. The picture below is drawn by
+scripts/core_layout_png.py from the GDS that `make layout` writes.
+
+![bohrix_core layout](doc/img/core_layout.png)
+
 ## Set-up
 
 The project needs the machine's EDA tools: ngspice 45 with d_cosim and Icarus Verilog 13
-(ngspice's `ivlng` bridge), xschem, Tcl, and the sky130A kit under `$PDK_ROOT`. It also needs
+(ngspice's `ivlng` bridge), xschem, Magic, Tcl, and the sky130A kit under `$PDK_ROOT`. It also needs
 **signoff**, the sign-off command installed on this machine, which judges every figure against
 the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that everything that failed is on the pending list, signoff/pending.
@@ -92,10 +103,13 @@ means that everything that failed is on the pending list, signoff/pending.
     make typical    # the whole converter on transistors at tt: wake, calibrate, five DC levels, two wakes
     make test       # build from source, the project's tests, signoff run on each configuration
 
-`make corners` runs the convert bench at every corner and on the mismatch samples and records
-the result in doc/results/corners.md; it has not been run on this version, whose corner figures
-below come from the CI run, which simulates the same five convert runs. `make logic` runs the
-logic testbench alone.
+`make core` draws the core and runs `signoff run signoff/bohrix_core.toml` (DRC, LVS,
+extraction and the residue bench on the extracted core at every corner). `make corners` runs
+the convert bench at every corner and on the mismatch samples and records the result in
+doc/results/corners.md. `make crossed` runs the short benches at the crossings of the
+specification's ranges that the locked corners do not reach (crossed/bohrix_crossed.toml), and
+the convert bench at one of them, and records them in doc/results/crossed.md. `make logic` runs
+the logic testbench alone, and `make picture` redraws doc/img/core_layout.png.
 
 ## Results
 
