@@ -2,8 +2,9 @@
 # Runs each block's short bench at every crossing of crossed/bohrix_crossed.toml and the convert
 # bench at one crossing, then records what they printed in doc/results/crossed.md.
 #
-# Usage: tclsh scripts/crossed.tcl CONVERT_CROSSING ?CORES? ?BENCH ...?
-# With benches named, only those run; the record is written from every bench's last log.
+# Usage: tclsh scripts/crossed.tcl CONVERT_CROSSING ?CORES? ?BENCH[@CROSSING,...] ...?
+# With benches named, only those run, at the crossings named after @ if any; the record is
+# written from every bench's last logs.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -20,22 +21,26 @@ if {$benches eq ""} { set benches $all }
 file mkdir build/signoff/crossed
 
 set failed 0
-foreach bench $benches {
+foreach item $benches {
+    lassign [split $item @] bench at
     if {$bench ni $all} {
         puts stderr "crossed: no bench $bench"
         exit 2
     }
+    set tag [string map {, _} $item]
     if {$bench eq "convert"} {
-        set command [list signoff sim $config convert --corner $convert_at --samples 0 --out build/signoff/crossed/convert]
+        set command [list signoff sim $config convert --corner $convert_at --samples 0 --out build/signoff/crossed/$tag]
+    } elseif {$at ne ""} {
+        set command [list signoff sim $config $bench --corner $at -j $cores --samples 0 --out build/signoff/crossed/$tag]
     } else {
-        set command [list signoff sim $config $bench -j $cores --samples 0 --out build/signoff/crossed/$bench]
+        set command [list signoff sim $config $bench -j $cores --samples 0 --out build/signoff/crossed/$tag]
     }
     puts "crossed: $command"
     set started [clock seconds]
     set status [catch {exec {*}$command 2>@1} output]
     set minutes [expr {([clock seconds] - $started) / 60.0}]
     if {$status} { incr failed }
-    set f [open build/signoff/crossed/$bench.log w]
+    set f [open build/signoff/crossed/$tag.log w]
     puts $f [list [lrange $command 0 end-2] $status $minutes]
     puts $f [string trim $output]
     close $f
@@ -52,22 +57,25 @@ puts $f "generator are schematics."
 foreach bench $all {
     puts $f ""
     puts $f "## $bench"
-    puts $f ""
-    set path build/signoff/crossed/$bench.log
-    if {![file exists $path]} {
+    set paths [lsort [glob -nocomplain build/signoff/crossed/$bench.log build/signoff/crossed/$bench@*.log]]
+    if {$paths eq ""} {
+        puts $f ""
         puts $f "Not run."
         incr failed
         continue
     }
-    set log [open $path]
-    lassign [gets $log] command status minutes
-    set output [read $log]
-    close $log
-    puts $f "`$command` ran for [format %.0f $minutes] minutes and exited with status $status."
-    puts $f ""
-    puts $f "```"
-    puts $f [string trim $output]
-    puts $f "```"
+    foreach path $paths {
+        set log [open $path]
+        lassign [gets $log] command status minutes
+        set output [read $log]
+        close $log
+        puts $f ""
+        puts $f "`$command` ran for [format %.0f $minutes] minutes and exited with status $status."
+        puts $f ""
+        puts $f "```"
+        puts $f [string trim $output]
+        puts $f "```"
+    }
 }
 close $f
 exit [expr {$failed > 0}]

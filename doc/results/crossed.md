@@ -1,0 +1,125 @@
+# Benches at the crossed corners
+
+Written by scripts/crossed.tcl (`make crossed`). Each section is what the command named in
+it printed, failures included. The core is the extracted layout; the bias and the phase
+generator are schematics.
+
+## tgate
+
+`signoff sim crossed/bohrix_crossed.toml tgate -j 2 --samples 0` ran for 0 minutes and exited with status 0.
+
+```
+tgate ss_1v62_105c: drop_max=0.00094715, ron_max_ohm=947.15
+tgate ff_1v62_105c: drop_max=0.00061769, ron_max_ohm=617.69
+tgate ff_1v98_m40c: drop_max=0.00025192, ron_max_ohm=251.92
+tgate ss_low_rc: drop_max=0.0017615, ron_max_ohm=1761.5
+tgate ff_high_rc: drop_max=0.00029341, ron_max_ohm=293.41
+tgate tt_high_rc: drop_max=0.00059272, ron_max_ohm=592.72
+tgate tt_low_rc: drop_max=0.00059272, ron_max_ohm=592.72
+tgate sf: drop_max=0.00065965, ron_max_ohm=659.65
+tgate fs: drop_max=0.00055955, ron_max_ohm=559.55
+row input_switch, met on the schematic: 1761.55 (at most 2000) at ss_low_rc; 9 values from 251.92 to 1761.5
+Not a sign-off. Schematic of bohrix_tgate; runs in build/signoff/crossed/tgate/spec
+```
+
+## comparator
+
+`signoff sim crossed/bohrix_crossed.toml comparator -j 2 --samples 0` ran for 3 minutes and exited with status 0.
+
+```
+comparator ss_1v62_105c: vsupply=1.62, tcycle=2.3579e-07, tclock=3.5743e-07..3.5744e-07, tvalid=3.5861e-07..3.6e-07, voutp=-4.1909e-07..1.62, voutn=-6.9132e-07..1.62, ttrk=3.5706e-07..3.5706e-07, ttrkb=3.5699e-07..3.5699e-07, offset_mv=0.014648, decision_ns=1.7423, trk_to_cmpclk_ns=0.3753, trkb_to_cmpclk_ns=0.4447
+comparator ff_1v62_105c: vsupply=1.62, tcycle=2.3579e-07, tclock=3.5649e-07..3.565e-07, tvalid=3.5734e-07..3.5804e-07, voutp=3.5847e-08..1.62, voutn=1.1018e-06..1.62, ttrk=3.5622e-07..3.5623e-07, ttrkb=3.5618e-07..3.5618e-07, offset_mv=-0.014648, decision_ns=1.2637, trk_to_cmpclk_ns=0.2708, trkb_to_cmpclk_ns=0.3163
+comparator ff_1v98_m40c: vsupply=1.98, tcycle=2.3579e-07, tclock=3.5548e-07..3.5548e-07, tvalid=3.5611e-07..3.5693e-07, voutp=-6.8142e-07..1.98, voutn=-6.1113e-08..1.98, ttrk=3.5528e-07..3.5528e-07, ttrkb=3.5525e-07..3.5525e-07, offset_mv=-0.014648, decision_ns=0.8787, trk_to_cmpclk_ns=0.1971, trkb_to_cmpclk_ns=0.2266
+comparator ss_low_rc: vsupply=1.62, tcycle=2.3579e-07, tclock=3.5752e-07..3.5755e-07, tvalid=3.588e-07..3.684e-07, voutp=2.293e-06..1.62, voutn=-3.9398e-06..1.6202, ttrk=3.571e-07..3.571e-07, ttrkb=3.5704e-07..3.5704e-07, offset_mv=0.014648, decision_ns=2.0177, trk_to_cmpclk_ns=0.4178, trkb_to_cmpclk_ns=0.4826
+comparator ff_high_rc: vsupply=1.98, tcycle=2.3579e-07..2.3579e-07, tclock=3.5578e-07..3.5578e-07, tvalid=3.5645e-07..3.5719e-07, voutp=1.1187e-06..1.98, voutn=-3.2535e-08..1.98, ttrk=3.5557e-07, ttrkb=3.5554e-07, offset_mv=0.014648, decision_ns=0.8757, trk_to_cmpclk_ns=0.2011, trkb_to_cmpclk_ns=0.2365
+comparator tt_high_rc: vsupply=1.8, tcycle=2.3579e-07, tclock=3.5629e-07..3.563e-07, tvalid=3.5712e-07..3.5819e-07, voutp=-1.605e-06..1.8, voutn=-7.6903e-07..1.8, ttrk=3.5602e-07..3.5603e-07, ttrkb=3.5598e-07..3.5598e-07, offset_mv=-0.014648, decision_ns=1.2224, trk_to_cmpclk_ns=0.2705, trkb_to_cmpclk_ns=0.3152
+comparator tt_low_rc: vsupply=1.8, tcycle=2.3579e-07, tclock=3.5629e-07..3.563e-07, tvalid=3.5714e-07..3.5817e-07, voutp=-7.1788e-07..1.8, voutn=2.2702e-07..1.8, ttrk=3.5602e-07..3.5602e-07, ttrkb=3.5598e-07..3.5598e-07, offset_mv=-0.014648, decision_ns=1.2342, trk_to_cmpclk_ns=0.2705, trkb_to_cmpclk_ns=0.3153
+comparator sf: vsupply=1.8, tcycle=2.3579e-07, tclock=3.5646e-07..3.5649e-07, tvalid=3.573e-07..3.5852e-07, voutp=-6.6973e-06..1.8, voutn=-2.6266e-06..1.8, ttrk=3.5617e-07..3.5617e-07, ttrkb=3.5613e-07, offset_mv=0.014648, decision_ns=1.2605, trk_to_cmpclk_ns=0.292, trkb_to_cmpclk_ns=0.3319
+comparator fs: vsupply=1.8, tcycle=2.3579e-07, tclock=3.5616e-07..3.5616e-07, tvalid=3.5704e-07..3.5781e-07, voutp=-1.6084e-06..1.8, voutn=3.6747e-08..1.8, ttrk=3.5591e-07..3.5591e-07, ttrkb=3.5586e-07..3.5586e-07, offset_mv=-0.014648, decision_ns=1.2334, trk_to_cmpclk_ns=0.2569, trkb_to_cmpclk_ns=0.3069
+row comparator_offset, met on the schematic: 0.0146484 (at least -15, at most 15) at ss_1v62_105c; 9 values from -0.014648 to 0.014648
+row comparator_decision, met on the schematic: 2.0177 (at most 5) at ss_low_rc; 9 values from 0.8757 to 2.0177
+Not a sign-off. Schematic of bohrix_phases, bohrix_comparator; runs in build/signoff/crossed/comparator/spec
+```
+
+## loop
+
+`signoff sim crossed/bohrix_crossed.toml loop -j 2 --samples 0` ran for 2 minutes and exited with status 0.
+
+```
+loop ss_1v62_105c: ugf_dm=3.0423e+07, ugf_cm=2.5703e+06, tdm_lf=62.188, tcm_lf=27.545, gain_mid=65.663, gain_hi=59.227, gain_lo=59.227, pm_dm_ph=-91.303, pm_cm_ph=-89.591, phase_margin_deg=88.697, cm_phase_margin_deg=90.409, ugf_mhz=30.423, cm_ugf_mhz=2.5703, gain_mid_db=65.663, gain_hi_db=59.227, gain_lo_db=59.227, ugf_b1=2.8235e+06, ugf_b2=2.7724e+06, ugf_b0=4.3559e+06, ph_b1=-87.281, ph_b2=-87.112, ph_b0=-90.05, vcmi_phase_margin_deg=89.95, vcmi_ugf_mhz=4.3559
+loop ff_1v62_105c: ugf_dm=2.8323e+07, ugf_cm=2.6527e+06, tdm_lf=60.428, tcm_lf=28.668, gain_mid=63.952, gain_hi=57.625, gain_lo=57.625, pm_dm_ph=-95.075, pm_cm_ph=-90.521, phase_margin_deg=84.925, cm_phase_margin_deg=89.479, ugf_mhz=28.323, cm_ugf_mhz=2.6527, gain_mid_db=63.952, gain_hi_db=57.625, gain_lo_db=57.625, ugf_b1=2.1862e+06, ugf_b2=2.1468e+06, ugf_b0=3.3862e+06, ph_b1=-88.393, ph_b2=-88.323, ph_b0=-89.648, vcmi_phase_margin_deg=90.353, vcmi_ugf_mhz=3.3862
+loop ff_1v98_m40c: ugf_dm=3.8342e+07, ugf_cm=3.4597e+06, tdm_lf=64.431, tcm_lf=31.098, gain_mid=67.688, gain_hi=67.014, gain_lo=67.014, pm_dm_ph=-98.481, pm_cm_ph=-92.313, phase_margin_deg=81.519, cm_phase_margin_deg=87.687, ugf_mhz=38.342, cm_ugf_mhz=3.4597, gain_mid_db=67.688, gain_hi_db=67.014, gain_lo_db=67.014, ugf_b1=3.2239e+06, ugf_b2=3.1642e+06, ugf_b0=4.9923e+06, ph_b1=-88.968, ph_b2=-88.916, ph_b0=-89.995, vcmi_phase_margin_deg=90.005, vcmi_ugf_mhz=4.9923
+loop ss_low_rc: ugf_dm=4.044e+07, ugf_cm=2.7278e+06, tdm_lf=64.807, tcm_lf=25.213, gain_mid=68.012, gain_hi=66.247, gain_lo=66.247, pm_dm_ph=-89.352, pm_cm_ph=-89.46, phase_margin_deg=90.648, cm_phase_margin_deg=90.54, ugf_mhz=40.44, cm_ugf_mhz=2.7278, gain_mid_db=68.013, gain_hi_db=66.247, gain_lo_db=66.247, ugf_b1=4.3458e+06, ugf_b2=4.2634e+06, ugf_b0=6.9774e+06, ph_b1=-86.75, ph_b2=-86.538, ph_b0=-90.354, vcmi_phase_margin_deg=89.646, vcmi_ugf_mhz=6.9774
+loop ff_high_rc: ugf_dm=2.8499e+07, ugf_cm=2.6195e+06, tdm_lf=61.618, tcm_lf=30.449, gain_mid=65.188, gain_hi=63.551, gain_lo=63.551, pm_dm_ph=-98.678, pm_cm_ph=-91.385, phase_margin_deg=81.322, cm_phase_margin_deg=88.615, ugf_mhz=28.499, cm_ugf_mhz=2.6195, gain_mid_db=65.188, gain_hi_db=63.551, gain_lo_db=63.551, ugf_b1=1.8045e+06, ugf_b2=1.7739e+06, ugf_b0=2.6932e+06, ph_b1=-88.771, ph_b2=-88.73, ph_b0=-89.539, vcmi_phase_margin_deg=90.461, vcmi_ugf_mhz=2.6932
+loop tt_high_rc: ugf_dm=3.3678e+07, ugf_cm=3.1395e+06, tdm_lf=63.869, tcm_lf=30.077, gain_mid=67.223, gain_hi=65.784, gain_lo=65.784, pm_dm_ph=-96.001, pm_cm_ph=-91.635, phase_margin_deg=83.999, cm_phase_margin_deg=88.365, ugf_mhz=33.678, cm_ugf_mhz=3.1395, gain_mid_db=67.223, gain_hi_db=65.784, gain_lo_db=65.784, ugf_b1=2.3457e+06, ugf_b2=2.3055e+06, ugf_b0=3.499e+06, ph_b1=-88.735, ph_b2=-88.678, ph_b0=-89.749, vcmi_phase_margin_deg=90.251, vcmi_ugf_mhz=3.499
+loop tt_low_rc: ugf_dm=3.4044e+07, ugf_cm=2.9353e+06, tdm_lf=63.869, tcm_lf=29.388, gain_mid=67.223, gain_hi=65.784, gain_lo=65.784, pm_dm_ph=-95.973, pm_cm_ph=-90.814, phase_margin_deg=84.027, cm_phase_margin_deg=89.186, ugf_mhz=34.044, cm_ugf_mhz=2.9353, gain_mid_db=67.223, gain_hi_db=65.784, gain_lo_db=65.784, ugf_b1=3.6728e+06, ugf_b2=3.6006e+06, ugf_b0=5.9312e+06, ph_b1=-88.401, ph_b2=-88.303, ph_b0=-90.234, vcmi_phase_margin_deg=89.766, vcmi_ugf_mhz=5.9312
+loop sf: ugf_dm=3.5017e+07, ugf_cm=3.0301e+06, tdm_lf=64.333, tcm_lf=28.648, gain_mid=67.653, gain_hi=66.207, gain_lo=66.207, pm_dm_ph=-96.659, pm_cm_ph=-91.367, phase_margin_deg=83.341, cm_phase_margin_deg=88.632, ugf_mhz=35.017, cm_ugf_mhz=3.0301, gain_mid_db=67.653, gain_hi_db=66.207, gain_lo_db=66.207, ugf_b1=2.7686e+06, ugf_b2=2.7182e+06, ugf_b0=4.2867e+06, ph_b1=-88.777, ph_b2=-88.713, ph_b0=-89.967, vcmi_phase_margin_deg=90.033, vcmi_ugf_mhz=4.2867
+loop fs: ugf_dm=3.2738e+07, ugf_cm=3.0447e+06, tdm_lf=63.285, tcm_lf=30.688, gain_mid=66.692, gain_hi=65.269, gain_lo=65.269, pm_dm_ph=-95.252, pm_cm_ph=-90.913, phase_margin_deg=84.748, cm_phase_margin_deg=89.087, ugf_mhz=32.738, cm_ugf_mhz=3.0447, gain_mid_db=66.692, gain_hi_db=65.269, gain_lo_db=65.269, ugf_b1=2.9469e+06, ugf_b2=2.8926e+06, ugf_b0=4.5608e+06, ph_b1=-88.354, ph_b2=-88.268, ph_b0=-89.878, vcmi_phase_margin_deg=90.122, vcmi_ugf_mhz=4.5608
+row loop_stability, met on the schematic: 81.3217 (at least 60) at ff_high_rc; 9 values from 81.322 to 90.648
+row cm_stability, met on the schematic: 87.687 (at least 45) at ff_1v98_m40c; 9 values from 87.687 to 90.54
+row vcmi_stability, met on the schematic: 89.6456 (at least 45) at ss_low_rc; 9 values from 89.646 to 90.461
+Not a sign-off. Schematic of bohrix_ota, bohrix_bias; runs in build/signoff/crossed/loop/spec
+```
+
+## startup
+
+`signoff sim crossed/bohrix_crossed.toml startup -j 2 --samples 0` ran for 2 minutes and exited with status 0.
+
+```
+startup ss_1v62_105c: ugf_ref=6.1143e+05, tref_lf=10.037, ph_ref=-76.951, bias_phase_margin_deg=103.05, bias_ugf_mhz=0.61143, bias_loop_gain_db=10.037, iota_a_end=-1.1158e-05, iota_b_end=-1.1158e-05, vcmi_end=0.5703, vcmi_b_end=0.57018, idd_active=-4.4727e-05, idd_down=-3.2645e-09, ta1=1.6767e-06, ta2=9.6755e-06, tv1=1.9924e-06, tv2=9.9923e-06, tb=1.4898e-06, iota_ua=11.158, vcmi_v=0.5703, vcmi_load_mv=0.1211, idd_ua=44.727, pd_ua=0.0032645, start_wake_us=0.67616, start_ramp_us=0.38979, start_us=0.67616, vcmi_settle_us=0.99189
+startup ff_1v62_105c: ugf_ref=1.6893e+06, tref_lf=29.67, ph_ref=-105.86, bias_phase_margin_deg=74.136, bias_ugf_mhz=1.6893, bias_loop_gain_db=29.67, iota_a_end=-8.5085e-06, iota_b_end=-8.5085e-06, vcmi_end=0.455, vcmi_b_end=0.45479, idd_active=-3.3116e-05, idd_down=-8.7825e-08, ta1=1.3681e-06, ta2=9.3711e-06, tv1=1.7571e-06, tv2=9.7569e-06, tb=1.2728e-06, iota_ua=8.5085, vcmi_v=0.45499, vcmi_load_mv=0.2091, idd_ua=33.116, pd_ua=0.087825, start_wake_us=0.37057, start_ramp_us=0.17278, start_us=0.37057, vcmi_settle_us=0.75658
+startup ff_1v98_m40c: ugf_ref=3.0653e+06, tref_lf=36.569, ph_ref=-113.68, bias_phase_margin_deg=66.316, bias_ugf_mhz=3.0653, bias_loop_gain_db=36.569, iota_a_end=-8.9775e-06, iota_b_end=-8.9775e-06, vcmi_end=0.45036, vcmi_b_end=0.45025, idd_active=-3.5366e-05, idd_down=2.8835e-11, ta1=1.3402e-06, ta2=9.3347e-06, tv1=1.5269e-06, tv2=9.5217e-06, tb=1.1788e-06, iota_ua=8.9775, vcmi_v=0.45036, vcmi_load_mv=0.1088, idd_ua=35.366, pd_ua=-2.8835e-05, start_wake_us=0.33968, start_ramp_us=0.078754, start_us=0.33968, vcmi_settle_us=0.52636
+startup ss_low_rc: ugf_ref=2.9325e+06, tref_lf=22.705, ph_ref=-103.25, bias_phase_margin_deg=76.754, bias_ugf_mhz=2.9325, bias_loop_gain_db=22.706, iota_a_end=-1.247e-05, iota_b_end=-1.247e-05, vcmi_end=0.54312, vcmi_b_end=0.54308, idd_active=-4.9742e-05, idd_down=9.6011e-11, ta1=1.2805e-06, ta2=9.2809e-06, tv1=1.5218e-06, tv2=9.5217e-06, tb=1.1803e-06, iota_ua=12.47, vcmi_v=0.54312, vcmi_load_mv=0.0417, idd_ua=49.742, pd_ua=-9.6011e-05, start_wake_us=0.2804, start_ramp_us=0.080306, start_us=0.2804, vcmi_settle_us=0.5213
+startup ff_high_rc: ugf_ref=1.5381e+06, tref_lf=34.277, ph_ref=-106.87, bias_phase_margin_deg=73.131, bias_ugf_mhz=1.5381, bias_loop_gain_db=34.277, iota_a_end=-7.2241e-06, iota_b_end=-7.2241e-06, vcmi_end=0.43346, vcmi_b_end=0.43315, idd_active=-2.8107e-05, idd_down=-1.4179e-07, ta1=1.3771e-06, ta2=9.3771e-06, tv1=1.7571e-06, tv2=9.757e-06, tb=1.2902e-06, iota_ua=7.2241, vcmi_v=0.43346, vcmi_load_mv=0.3126, idd_ua=28.107, pd_ua=0.14179, start_wake_us=0.37658, start_ramp_us=0.19015, start_us=0.37658, vcmi_settle_us=0.75661
+startup tt_high_rc: ugf_ref=1.9066e+06, tref_lf=32.751, ph_ref=-106.44, bias_phase_margin_deg=73.562, bias_ugf_mhz=1.9066, bias_loop_gain_db=32.751, iota_a_end=-8.1279e-06, iota_b_end=-8.1279e-06, vcmi_end=0.473, vcmi_b_end=0.47282, idd_active=-3.2534e-05, idd_down=-2.9481e-10, ta1=1.3743e-06, ta2=9.3757e-06, tv1=1.7571e-06, tv2=9.7569e-06, tb=1.2497e-06, iota_ua=8.1279, vcmi_v=0.473, vcmi_load_mv=0.1836, idd_ua=32.533, pd_ua=0.00029481, start_wake_us=0.37524, start_ramp_us=0.14967, start_us=0.37524, vcmi_settle_us=0.75658
+startup tt_low_rc: ugf_ref=2.6552e+06, tref_lf=29.881, ph_ref=-108.12, bias_phase_margin_deg=71.88, bias_ugf_mhz=2.6552, bias_loop_gain_db=29.881, iota_a_end=-1.187e-05, iota_b_end=-1.187e-05, vcmi_end=0.52391, vcmi_b_end=0.52384, idd_active=-4.7899e-05, idd_down=-2.7654e-10, ta1=1.2493e-06, ta2=9.2492e-06, tv1=1.5218e-06, tv2=9.5217e-06, tb=1.1988e-06, iota_ua=11.87, vcmi_v=0.52391, vcmi_load_mv=0.072, idd_ua=47.899, pd_ua=0.00027654, start_wake_us=0.24881, start_ramp_us=0.098771, start_us=0.24881, vcmi_settle_us=0.52128
+startup sf: ugf_ref=2.2039e+06, tref_lf=32.107, ph_ref=-106.58, bias_phase_margin_deg=73.423, bias_ugf_mhz=2.2039, bias_loop_gain_db=32.107, iota_a_end=-8.9351e-06, iota_b_end=-8.9351e-06, vcmi_end=0.46503, vcmi_b_end=0.46489, idd_active=-3.6024e-05, idd_down=5.4732e-11, ta1=1.3054e-06, ta2=9.303e-06, tv1=1.6394e-06, tv2=9.6393e-06, tb=1.2255e-06, iota_ua=8.9351, vcmi_v=0.46503, vcmi_load_mv=0.1439, idd_ua=36.024, pd_ua=-5.4732e-05, start_wake_us=0.30492, start_ramp_us=0.12546, start_us=0.30492, vcmi_settle_us=0.6389
+startup fs: ugf_ref=2.2404e+06, tref_lf=30.434, ph_ref=-108.21, bias_phase_margin_deg=71.794, bias_ugf_mhz=2.2404, bias_loop_gain_db=30.433, iota_a_end=-1.028e-05, iota_b_end=-1.028e-05, vcmi_end=0.52334, vcmi_b_end=0.52323, idd_active=-4.1189e-05, idd_down=-4.6593e-09, ta1=1.3137e-06, ta2=9.3132e-06, tv1=1.6394e-06, tv2=9.6393e-06, tb=1.2226e-06, iota_ua=10.28, vcmi_v=0.52334, vcmi_load_mv=0.111, idd_ua=41.189, pd_ua=0.0046593, start_wake_us=0.31323, start_ramp_us=0.12263, start_us=0.31323, vcmi_settle_us=0.6389
+row bias_loop_stability, met on the schematic: 66.316 (at least 45) at ff_1v98_m40c; 9 values from 66.316 to 103.05
+row bias_startup, met on the schematic: 0.676164 (at most 1) at ss_1v62_105c; 9 values from 0.24881 to 0.67616
+Not a sign-off. Schematic of bohrix_bias, bohrix_tgate; runs in build/signoff/crossed/startup/spec
+```
+
+## standby
+
+`signoff sim crossed/bohrix_crossed.toml standby -j 2 --samples 0` ran for 4 minutes and exited with status 0.
+
+```
+standby ss_1v62_105c: i_avdd=-8.6645e-07, i_vrefp=-4.1426e-11, i_vrefn=-3.8616e-11, i_vcm=-9.4235e-10, pd_current_ua=0.86748
+standby ff_1v62_105c: i_avdd=-9.7424e-07, i_vrefp=-1.0154e-10, i_vrefn=-3.8599e-11, i_vcm=-1.2306e-09, pd_current_ua=0.97561
+standby ff_1v98_m40c: i_avdd=-1.0504e-06, i_vrefp=-8.3993e-13, i_vrefn=1.5599e-12, i_vcm=1.0515e-11, pd_current_ua=1.0504
+standby ss_low_rc: i_avdd=-8.4944e-07, i_vrefp=-1.56e-12, i_vrefn=8.3991e-13, i_vcm=-1.4463e-11, pd_current_ua=0.84946
+standby ff_high_rc: i_avdd=-1.2709e-06, i_vrefp=-4.0298e-11, i_vrefn=-3.789e-11, i_vcm=-1.2401e-09, pd_current_ua=1.2722
+standby tt_high_rc: i_avdd=-9.5412e-07, i_vrefp=-1.217e-12, i_vrefn=1.1829e-12, i_vcm=-1.0638e-11, pd_current_ua=0.95413
+standby tt_low_rc: i_avdd=-9.5412e-07, i_vrefp=-1.217e-12, i_vrefn=1.1829e-12, i_vcm=-1.0637e-11, pd_current_ua=0.95413
+standby sf: i_avdd=-9.5159e-07, i_vrefp=-1.2169e-12, i_vrefn=1.1829e-12, i_vcm=-1.4915e-11, pd_current_ua=0.9516
+standby fs: i_avdd=-9.6201e-07, i_vrefp=-1.2175e-12, i_vrefn=1.1829e-12, i_vcm=-6.9969e-12, pd_current_ua=0.96201
+row standby_current, met on the schematic: 1.27221 (at most 5) at ff_high_rc; 9 values from 0.84946 to 1.2722
+Not a sign-off. Schematic of bohrix_bias, bohrix_phases; runs in build/signoff/crossed/standby/spec
+```
+
+## residue
+
+`signoff sim crossed/bohrix_crossed.toml residue -j 3 --samples 0` ran for 54 minutes and exited with status 1.
+
+```
+residue ss_1v62_105c: pinp=0.62457..1.173, pinn=0.62468..1.1738, vsp=0.62445..1.1719, vsn=0.62458..1.1731, vhp=0.5025..1.0394, vhn=0.50634..1.0393, vrp=0.53022..1.0135, vrn=0.52874..1.0146, vcomp=-2.6083e-06..1.62, vsupply=1.62, gain=1.8027, gain_bit0=1.8245, chord_mismatch_pct=1.2074, bend_mv=34.302, bend_signed_mv=-34.302, hold_gain=0.97621, wrong_decisions=0
+residue ff_1v62_105c: pinp=0.62506..1.175, pinn=0.62504..1.1751, vsp=0.62507..1.1751, vsn=0.62504..1.1751, vhp=0.62324..1.1814, vhn=0.63185..1.1725, vrp=0.6633..1.1645, vrn=0.65954..1.1682, vcomp=-3.6697e-07..1.62, vsupply=1.62, gain=1.888, gain_bit0=1.888, chord_mismatch_pct=0.002, bend_mv=0.9435, bend_signed_mv=-0.9435, hold_gain=0.99888, wrong_decisions=0
+residue ff_1v98_m40c: pinp=0.62508..1.1751, pinn=0.62506..1.1751, vsp=0.62509..1.1751, vsn=0.62507..1.1751, vhp=0.63481..1.1941, vhn=0.64432..1.1844, vrp=0.67279..1.176, vrn=0.67041..1.18, vcomp=-1.1458e-07..1.98, vsupply=1.98, gain=1.8953, gain_bit0=1.8954, chord_mismatch_pct=0.0067, bend_mv=0.8448, bend_signed_mv=-0.8448, hold_gain=0.99936, wrong_decisions=0
+residue ss_low_rc: pinp=0.62486..1.1748, pinn=0.62484..1.1749, vsp=0.62484..1.1747, vsn=0.62482..1.1748, vhp=0.54492..1.1025, vhn=0.55237..1.0939, vrp=0.58285..1.0867, vrn=0.58382..1.092, vcomp=-2.2447e-07..1.62, vsupply=1.62, gain=1.8955, gain_bit0=1.8959, chord_mismatch_pct=0.0224, bend_mv=0.6378, bend_signed_mv=-0.6378, hold_gain=0.99931, wrong_decisions=0
+residue ff_high_rc: pinp=0.62521..1.1752, pinn=0.62517..1.1752, vsp=0.62524..1.1752, vsn=0.62519..1.1753, vhp=0.67256..1.2304, vhn=0.68091..1.2221, vrp=0.70352..1.2047, vrn=0.69705..1.2079, vcomp=-3.157e-07..1.98, vsupply=1.98, gain=1.8835, gain_bit0=1.8835, chord_mismatch_pct=0.0029, bend_mv=1.5908, bend_signed_mv=-1.5908, hold_gain=0.99914, wrong_decisions=0
+residue tt_high_rc: pinp=0.62505..1.175, pinn=0.62502..1.1751, vsp=0.62506..1.175, vsn=0.62503..1.1751, vhp=0.62211..1.1803, vhn=0.63049..1.1716, vrp=0.6585..1.1601, vrn=0.6541..1.1637, vcomp=-2.3385e-07..1.8, vsupply=1.8, gain=1.8904, gain_bit0=1.892, chord_mismatch_pct=0.0846, bend_mv=1.2981, bend_signed_mv=-1.2981, hold_gain=0.99931, wrong_decisions=0
+residue tt_low_rc: pinp=0.62502..1.175, pinn=0.62501..1.175, vsp=0.62503..1.175, vsn=0.62501..1.175, vhp=0.61009..1.1697, vhn=0.61986..1.1595, vrp=0.64994..1.1541, vrn=0.65001..1.1591, vcomp=-2.4206e-07..1.8, vsupply=1.8, gain=1.8955, gain_bit0=1.8956, chord_mismatch_pct=0.002, bend_mv=0.8108, bend_signed_mv=0.8108, hold_gain=0.99927, wrong_decisions=0
+residue sf: pinp=0.62502..1.175, pinn=0.625..1.175, vsp=0.62502..1.175, vsn=0.62499..1.175, vhp=0.61126..1.1701, vhn=0.62031..1.1607, vrp=0.64604..1.1504, vrn=0.64496..1.1543, vcomp=-2.2753e-07..1.8, vsupply=1.8, gain=1.8953, gain_bit0=1.8947, chord_mismatch_pct=-0.032, bend_mv=1.0555, bend_signed_mv=1.0555, hold_gain=0.99935, wrong_decisions=0
+residue fs: pinp=0.62506..1.175, pinn=0.62504..1.1751, vsp=0.62507..1.1751, vsn=0.62504..1.1751, vhp=0.62328..1.1825, vhn=0.6327..1.1728, vrp=0.66197..1.1663, vrn=0.66121..1.1704, vcomp=-2.4876e-07..1.8, vsupply=1.8, gain=1.8954, gain_bit0=1.8954, chord_mismatch_pct=0.0002, bend_mv=0.7394, bend_signed_mv=-0.7394, hold_gain=0.99928, wrong_decisions=0
+row core_residue_gain, missed on the schematic: 1.802697 (at least 1.84, at most 1.96) at ss_1v62_105c; 9 values from 1.8027 to 1.8955, 1 outside
+row residue_bend, missed on the schematic: 34.3017 (at most 0.6) at ss_1v62_105c; 9 values from 0.6378 to 34.302, 9 outside
+row residue_chords, missed on the schematic: 1.2074 (at least -0.1, at most 0.1) at ss_1v62_105c; 9 values from -0.032 to 1.2074, 1 outside
+row residue_decisions, met on the schematic: 0 (at most 0) at ss_1v62_105c; 9 values from 0 to 0
+Not a sign-off. Schematic of bohrix_bias, bohrix_phases; runs in build/signoff/crossed/residue/spec
+child process exited abnormally
+```
+
+## convert
+
+Not run.
