@@ -46,19 +46,19 @@ result logic_bench [expr {$status == 0 && [regexp -line {^failures = 0$} $output
 
 # sign-off, whole, on every configuration at once; each one's output is printed when it ends
 proc collect {config pipe} {
-    global output running
-    append output($config) [read $pipe]
+    global signoff_output running
+    append signoff_output($config) [read $pipe]
     if {![eof $pipe]} return
     fconfigure $pipe -blocking 1
     set status [catch {close $pipe}]
     puts "signoff run $config"
-    puts -nonewline $output($config)
+    puts -nonewline $signoff_output($config)
     result "signoff $config" [expr {$status == 0}]
     incr running -1
 }
 set running 0
 foreach config $argv {
-    set output($config) ""
+    set signoff_output($config) ""
     set pipe [open [list | signoff run $config 2>@1] r]
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list collect $config $pipe]
