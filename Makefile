@@ -39,7 +39,7 @@ table:
 
 # the whole converter at typical, without the mismatch samples
 typical: netlist rtl layout
-	@echo "convert at tt on the extracted core: about 35 minutes of CPU, one core"
+	@echo "convert at tt on the extracted core: about 70 minutes of CPU on one core"
 	signoff sim $(CONFIG) convert --corner tt --samples 0
 
 # convert at every corner and under mismatch, recorded in doc/results

@@ -113,43 +113,62 @@ the logic testbench alone, and `make picture` redraws doc/img/core_layout.png.
 
 ## Results
 
-Every figure below comes from the CI run of `make test` on a clean clone of commit a59fb18
-(signoff run of signoff/bohrix.toml, 2026-12-20); the run of commit b225bcc, which added the
-pending rows, gave the same figures. They are simulated from the schematic netlists with
-estimated wire loads; none comes from an extracted layout or from the model, neither of which
-exists yet. The locked limits are in signoff/bohrix.limits.toml.
+The figures below come from `signoff sim` runs on 2026-12-21, one bench at one corner, with the
+circuit of commit bf8376e except where a row says otherwise. Converter and core figures are
+simulated with the extracted core (capacitance only) and the bias and phase generators as
+schematics; nothing comes from the model, which is not built yet. The convert and residue runs
+were made with the bias generator's R3 at 49 kΩ, before the mend for ss at 1.62 V and 105 °C
+moved IOTA and VCMI by about 1.3 % at the three corners; the start-up, loop, standby and
+comparator figures were made after it. The CI run of the same commit is the reference, and
+signoff/pending lists every row that is not met. The locked limits are in
+signoff/bohrix.limits.toml and signoff/bohrix_core.limits.toml.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| DC error against the endpoint line (convert.dc_error_lsb) | ≤ 3 LSB | 3.217 | 1.41 | 1.20 | unmet at tt |
-| same, two mismatch samples at tt | ≤ 3 LSB | 3.20, 3.22 | | | unmet |
-| radix estimate (convert.radix) | 1.84 to 1.96 | 1.9247 | 1.9201 | 1.9261 | met |
-| radix against the measured residue gain (convert.radix_error_pct) | ±0.1 % | −0.0008 | 0.036 | −0.066 | met |
-| wake 1 µs after PD release (convert.wake_error_lsb) | ±2 LSB | 0 | 0 | −1 | met |
-| wake 0.5 µs after PD release, stretch | ±2 LSB | 0 | 1 | −1 | met |
-| analog active power (convert.power_mw) | ≤ 1.0 mW at tt | 0.452 | 0.360 | 0.559 | met |
-| untrimmed offset, reported | | −0.5 LSB | 0.5 | 0.5 | |
-| untrimmed gain error, reported | | 2.78 % | 2.25 % | 3.05 % | |
+| DC error against the endpoint line (convert.dc_error_lsb) | ≤ 3 LSB | 1.16 | not run here | 1.20 | met where run |
+| radix estimate (convert.radix) | 1.84 to 1.96 | 1.8965 | | 1.8946 | met |
+| radix against the measured residue gain (convert.radix_error_pct) | ±0.1 % | 0.0984 | | −0.0168 | met, little margin at tt |
+| wake 1 µs and 0.5 µs after PD release | ±2 LSB | 0, 0 | | 0, 0 | met |
+| analog active power (convert.power_mw) | ≤ 1.0 mW at tt | 0.480 | | 0.594 | met |
+| untrimmed offset and gain error, reported | | −4.5 LSB, −0.20 % | | −4 LSB, −0.28 % | |
+| core residue gain (residue.gain, locked core row) | 1.84 to 1.96 | 1.8948 | 1.8930 | 1.8945 | met |
+| residue bend (residue.bend_mv, project row) | ≤ 0.6 mV | 0.80 | 0.62 | 1.09 | unmet, in signoff/pending |
+| bit-0 against bit-1 chord (residue.chord_mismatch_pct, project row) | ±0.1 % | 0.016 | −0.012 | −0.022 | met |
+| first decisions of the wrong sign (residue.wrong_decisions, project row) | 0 | 0 | 0 | 0 | met |
+| comparator offset, 30 samples at tt (comparator.offset_mv) | ±15 mV at 3σ | −5.9 to +5.8 | | | met |
+| comparator decision at 1 mV (comparator.decision_ns, project row) | ≤ 5 ns | 1.23 | 2.01 | 0.89 | met |
 | power-down current (standby.pd_current_ua) | ≤ 5 µA | 0.95 | 0.85 | 1.27 | met |
-| comparator offset, 30 samples (comparator.offset_mv) | ±15 mV at 3σ | −7.8 | | | met |
 | OTA loop phase margin (loop.phase_margin_deg) | ≥ 60° | 84.0 | 90.5 | 81.3 | met |
 | CMFB loop phase margin (loop.cm_phase_margin_deg) | ≥ 45° | 88.8 | 89.6 | 89.4 | met |
-| bias start-up (startup.start_us) | ≤ 1 µs | 0.17 | 0.24 | 0.21 | met |
+| VCMI buffer phase margin (loop.vcmi_phase_margin_deg) | ≥ 45° | 90.0 | 90.1 | 90.0 | met |
+| bias reference loop phase margin (startup.bias_phase_margin_deg) | ≥ 45° | 72.5 | 74.9 | 71.3 | met |
+| bias start-up (startup.start_us) | ≤ 1 µs | 0.31 | 0.42 | 0.26 | met |
 | sampling switch on-resistance (tgate.ron_max_ohm, project row) | ≤ 2 kΩ | 593 | 1762 | 293 | met |
-| logic testbench failures and reset unknowns | 0 | 0, 0 | | | met |
-| back-to-back STARTs and PD abort (project rows) | 0 | 0, 0 | | | met |
+| core area (bohrix_core.area_um2) | | 90,813 µm² (556 × 163 µm) | | | |
 
-SNDR, INL, the solver example, the model's radix and the logic's OpenROAD flow have no figure
-yet: the model and the flow are not built. signoff/pending lists every open row with its reason.
-The plots in doc/img were drawn by `scripts/plots.gp` from a `signoff sim` convert run at tt
-on 2026-12-20 with reltol = 3e-4 and the default solver (DC error 2.40 LSB in that run):
-doc/img/residue.png shows the residue steps of two conversions and doc/img/wake.png the two
-power-downs and their wake conversions.
+On the schematic core the residue bench gives a bend of 0.15, 0.19 and 0.33 mV at tt, ss and ff
+and a gain of 1.897, 1.897 and 1.895, and the convert bench at tt gave 0.60 LSB of DC error
+with the first cut of the comparator's switches. The extracted core loses that margin because
+its summing nodes carry about 110 fF of wiring (doc/failures.md). The redundancy split
+(OTA and comparator offsets at every corner) is in doc/design_review.rst, and the crossed
+corners are in doc/results/crossed.md. The logic rows (testbench, reset, back-to-back STARTs,
+PD abort) print 0 failures. SNDR, INL, the solver example, the model's radix and the logic's
+OpenROAD flow have no figure yet, because the model and the flow are not built.
+
+The crossed-corner record holds the short benches at nine crossings. The start-up, loop,
+standby, switch and comparator benches there ran after the bias mend and meet their rows. The
+residue bench at the crossings ran before it: at ss, 1.62 V and 105 °C the unmended bias left
+the core at a gain of 1.80, which is how the fault was found, and the other crossings give bends
+of 0.64 to 1.59 mV. The residue bench after the mend and the convert bench at the worst
+crossing have not been run.
+
+The plots doc/img/residue.png and doc/img/wake.png were drawn by `scripts/plots.gp` from a
+convert run of the first converter on 2026-12-20 (schematic, before the comparator's switches),
+and doc/img/core_layout.png by scripts/core_layout_png.py from the GDS of this commit.
 
 ## Run time
 
-One convert run at tt took 29.7 minutes of CPU with reltol = 3e-4 and the default solver, and
-about 27 minutes with KLU in the CI runs, where the five convert runs (tt, ss, ff and two
-mismatch samples) ran side by side. The whole CI run (`bash .ci/run` on a clean clone) took
-32 minutes of wall time and 155 CPU-minutes on 8 cores for commit a59fb18, and 30.6 minutes and
-148 CPU-minutes for commit b225bcc, which ended `41 passed, 0 failed` with SIGNOFF OPEN.
+One convert run at tt on the extracted core took 68 minutes of CPU (71 minutes of wall time
+on a loaded machine), against 32 minutes for the schematic core, so the convert bench's
+time-out is now 110 minutes. The residue bench takes about 8.5 minutes of CPU on the
+schematic core and 17 on the extracted one. CI runs both sign-off configurations at once.
