@@ -131,10 +131,10 @@ signoff/bohrix.limits.toml and signoff/bohrix_core.limits.toml.
 | wake 1 µs and 0.5 µs after PD release | ±2 LSB | 0, 0 | | 0, 0 | met |
 | analog active power (convert.power_mw) | ≤ 1.0 mW at tt | 0.480 | | 0.594 | met |
 | untrimmed offset and gain error, reported | | −4.5 LSB, −0.20 % | | −4 LSB, −0.28 % | |
-| core residue gain (residue.gain, locked core row) | 1.84 to 1.96 | 1.8948 | 1.8930 | 1.8945 | met |
-| residue bend (residue.bend_mv, project row) | ≤ 0.6 mV | 0.80 | 0.62 | 1.09 | unmet, in signoff/pending |
-| bit-0 against bit-1 chord (residue.chord_mismatch_pct, project row) | ±0.1 % | 0.016 | −0.012 | −0.022 | met |
-| first decisions of the wrong sign (residue.wrong_decisions, project row) | 0 | 0 | 0 | 0 | met |
+| core residue gain (residue.gain, locked core row) ¹ | 1.84 to 1.96 | 1.8954 | 1.8912 | 1.8941 | met |
+| residue bend (residue.bend_mv, project row) ¹ | ≤ 0.6 mV | 0.93 | 0.95 | 0.96 | unmet, in signoff/pending |
+| bit-0 against bit-1 chord (residue.chord_mismatch_pct, project row) ¹ | ±0.1 % | −0.025 | 0.070 | −0.004 | met |
+| first decisions of the wrong sign (residue.wrong_decisions, project row) ¹ | 0 | 0 | 0 | 0 | met |
 | comparator offset, 30 samples at tt (comparator.offset_mv) | ±15 mV at 3σ | −5.9 to +5.8 | | | met |
 | comparator decision at 1 mV (comparator.decision_ns, project row) | ≤ 5 ns | 1.23 | 2.01 | 0.89 | met |
 | power-down current (standby.pd_current_ua) | ≤ 5 µA | 0.95 | 0.85 | 1.27 | met |
@@ -145,6 +145,11 @@ signoff/bohrix.limits.toml and signoff/bohrix_core.limits.toml.
 | bias start-up (startup.start_us) | ≤ 1 µs | 0.31 | 0.42 | 0.26 | met |
 | sampling switch on-resistance (tgate.ron_max_ohm, project row) | ≤ 2 kΩ | 593 | 1762 | 293 | met |
 | core area (bohrix_core.area_um2) | | 90,813 µm² (556 × 163 µm) | | | |
+
+¹ From the CI run of commit c5f48d7 (`signoff run signoff/bohrix_core.toml` on a clean clone,
+2026-12-21), after the bias mend. signoff labels these rows "on the schematic" because the
+bias and phase generators in the bench stay schematics; the core in them is the extracted
+netlist (1,789 capacitors in the run's cells.spice).
 
 On the schematic core the residue bench gives a bend of 0.15, 0.19 and 0.33 mV at tt, ss and ff
 and a gain of 1.897, 1.897 and 1.895, and the convert bench at tt gave 0.60 LSB of DC error

@@ -175,9 +175,9 @@ Each entry is a failure met while building bohrix, with its cause and the fix.
 ## Open
 
 - **Residue scatter on the extracted core.** The residue bench on the extracted core gives
-  0.80 mV at tt, 0.62 mV at ss and 1.09 mV at ff against the core's 0.6 mV row, where the
-  schematic gives 0.15, 0.19 and 0.33 mV (`signoff sim` runs of the residue bench on
-  2026-12-21, before the R3 change in the bias generator). It is not a smooth bend. The held
+  0.93 mV at tt, 0.95 mV at ss and 0.96 mV at ff against the core's 0.6 mV row in the CI run of
+  commit c5f48d7, and gave 0.80, 0.62 and 1.09 mV before the R3 change in the bias generator
+  (`signoff sim` runs on 2026-12-21). The schematic gives 0.15, 0.19 and 0.33 mV. It is not a smooth bend. The held
   value of each input is off by up to 0.32 mV at tt in proportion to the last residue of the
   conversion before it, and the first residue is still moving by 0.3 to 0.9 mV in the last
   20 ns of φ2, where the extracted core settles with a time constant of about 12 ns. The
