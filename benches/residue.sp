@@ -141,6 +141,8 @@ cwp1b p1b 0 50f
 cwp2b p2b 0 50f
 
 .include $ROOT/spice/bohrix_core.spice
+.include $ROOT/build/xschem/bohrix_bias.spice
+.include $ROOT/build/xschem/bohrix_phases.spice
 
 .save v(vinp) v(vinn) v(xcore.chbp) v(xcore.chbn) v(xcore.outp) v(xcore.outn) v(comp) v(avdd)
 
