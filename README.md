@@ -125,13 +125,13 @@ signoff/bohrix.limits.toml and signoff/bohrix_core.limits.toml.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| DC error against the endpoint line (convert.dc_error_lsb) ¹ | ≤ 3 LSB | 1.89 | see CI | 1.40 | met at tt and ff |
+| DC error against the endpoint line (convert.dc_error_lsb) ¹ | ≤ 3 LSB | 1.89 | 1.46 | 1.40 | met |
 | same, two mismatch samples at tt ¹ | ≤ 3 LSB | 2.00, 2.37 | | | met |
-| radix estimate (convert.radix) ¹ | 1.84 to 1.96 | 1.8960 | | 1.8951 | met |
-| radix against the measured residue gain (convert.radix_error_pct) ¹ | ±0.1 % | 0.188 (samples 0.177, 0.178) | | 0.110 | unmet, in signoff/pending |
-| wake 1 µs and 0.5 µs after PD release ¹ | ±2 LSB | −1, 1 | | −2, −1 | met |
-| analog active power (convert.power_mw) ¹ | ≤ 1.0 mW at tt | 0.475 | | 0.587 | met |
-| untrimmed offset and gain error, reported ¹ | | −6.0 LSB, −0.23 % | | −5.0 LSB, −0.34 % | |
+| radix estimate (convert.radix) ¹ | 1.84 to 1.96 | 1.8960 | 1.8955 | 1.8951 | met |
+| radix against the measured residue gain (convert.radix_error_pct) ¹ | ±0.1 % | 0.188 (samples 0.177, 0.178) | 0.250 | 0.110 | unmet, in signoff/pending |
+| wake 1 µs and 0.5 µs after PD release ¹ | ±2 LSB | −1, 1 | −2, −2 | −2, −1 | met |
+| analog active power (convert.power_mw) ¹ | ≤ 1.0 mW at tt | 0.475 | 0.377 | 0.587 | met |
+| untrimmed offset and gain error, reported ¹ | | −6.0 LSB, −0.23 % | −4.5 LSB, −0.20 % | −5.0 LSB, −0.34 % | |
 | core residue gain (residue.gain, locked core row) ¹ | 1.84 to 1.96 | 1.8954 | 1.8912 | 1.8941 | met |
 | residue bend (residue.bend_mv, project row) ¹ | ≤ 0.6 mV | 0.93 | 0.95 | 0.96 | unmet, in signoff/pending |
 | bit-0 against bit-1 chord (residue.chord_mismatch_pct, project row) ¹ | ±0.1 % | −0.025 | 0.070 | −0.004 | met |
@@ -147,8 +147,7 @@ signoff/bohrix.limits.toml and signoff/bohrix_core.limits.toml.
 | sampling switch on-resistance (tgate.ron_max_ohm, project row) | ≤ 2 kΩ | 593 | 1762 | 293 | met |
 | core area (bohrix_core.area_um2) | | 90,813 µm² (556 × 163 µm) | | | |
 
-¹ From the CI run of commit c5f48d7 on a clean clone (2026-12-21), after the bias mend; the ss
-convert run had not finished when this table was written. signoff labels these rows "on the schematic" because the
+¹ From the CI run of commit c5f48d7 on a clean clone (2026-12-21), after the bias mend. signoff labels these rows "on the schematic" because the
 bias and phase generators in the bench stay schematics; the core in them is the extracted
 netlist (1,789 capacitors in the run's cells.spice).
 
