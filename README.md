@@ -176,4 +176,8 @@ and doc/img/core_layout.png by scripts/core_layout_png.py from the GDS of this c
 One convert run at tt on the extracted core took 68 minutes of CPU (71 minutes of wall time
 on a loaded machine), against 32 minutes for the schematic core, so the convert bench's
 time-out is now 110 minutes. The residue bench takes about 8.5 minutes of CPU on the
-schematic core and 17 on the extracted one. CI runs both sign-off configurations at once.
+schematic core and 17 on the extracted one. CI runs both sign-off configurations at once. The
+clean-clone run of `bash .ci/run` for commit c5f48d7 took 79 minutes of wall time and 424
+CPU-minutes on 8 cores, past the 60-minute target; its only failing items outside the pending
+list were the radix-accuracy rows and the core configuration's listing of the undrawn bias and
+phase generators, both handled in later commits that were not rerun through the whole of CI.
