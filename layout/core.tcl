@@ -469,6 +469,37 @@ proc level_free {levels level left right quiet} {
     return 1
 }
 
+# The other half of an analog pair in the mirrored row
+proc mate_of {net} {
+    foreach {a b} {sump sumn ctp ctn chtp chtn chbp chbn csbp csbn outp outn vinp vinn
+                   xota.foldp xota.foldn xota.pcp xota.pcn} {
+        if {$net eq $a} {return $b}
+        if {$net eq $b} {return $a}
+    }
+    return ""
+}
+
+# Spans made symmetric about the mirror axis: an analog pair's two tracks become mirror
+# images, and a net with pins on both sides of the axis reaches equally far on both.
+proc mirrored_spans {row_spans axis} {
+    set result {}
+    dict for {net span} $row_spans {
+        lassign $span left right
+        set mate [mate_of $net]
+        if {$mate ne "" && [dict exists $row_spans $mate]} {
+            lassign [dict get $row_spans $mate] mate_left mate_right
+            set left [expr {min($left, 2.0 * $axis - $mate_right)}]
+            set right [expr {max($right, 2.0 * $axis - $mate_left)}]
+        } elseif {$left < $axis && $right > $axis} {
+            set reach [expr {max($axis - $left, $right - $axis)}]
+            set left [expr {$axis - $reach}]
+            set right [expr {$axis + $reach}]
+        }
+        dict set result $net [list $left $right]
+    }
+    return $result
+}
+
 # The position nearest to preferred whose margin stays out of every interval.
 proc nearest_free {intervals preferred margin low high} {
     global grid
@@ -619,6 +650,9 @@ if {[catch {
     }
     foreach row {0 1 2} {
         set shift [expr {round(([dict get $axes 2] - [dict get $axes $row] - $left) / $grid) * $grid}]
+        if {$row == 2} {
+            set mirror_x [expr {[dict get $axes 2] + $shift}]
+        }
         foreach instance [dict get $row_instances $row] {
             select cell $instance
             shift e w $shift
@@ -685,6 +719,19 @@ if {[catch {
         set kind [expr {$net in $quiet_nets ? "quiet" : ($net in {avdd avss} ? "supply" : "other")}]
         dict lappend blocked_stubs $row,$kind [list [expr {$x - $stub_width / 2.0 - 0.3}] [expr {$x + $stub_width / 2.0 + 0.3}]]
     }
+    # A switched spine over the OTA's input pair couples into one summing node more than the
+    # other; for a decision line that moves the held value with the last decision (one draft
+    # had 0.16 fF more to sumn than to sump, about 0.18 mV at the hold by hand). Switched
+    # spines keep 20 um clear of the pair.
+    set pair_left 1e9
+    set pair_right -1e9
+    dict for {instance data} $instances {
+        if {[dict get $data name] in {xota.xmpin1 xota.xmpin2}} {
+            set pair_left [expr {min($pair_left, [lindex [dict get $data box] 0])}]
+            set pair_right [expr {max($pair_right, [lindex [dict get $data box] 2])}]
+        }
+    }
+    set pair_keepout [list [expr {$pair_left - 20.0}] [expr {$pair_right + 20.0}]]
     set spines {}
     set taken {}
     foreach net [lsort [dict keys $rows_of]] {
@@ -710,6 +757,9 @@ if {[catch {
                     lappend forbidden [list [expr {[lindex $span 0] - 0.6}] [expr {[lindex $span 1] + 0.6}]]
                 }
             }
+        }
+        if {$net ni $quiet_nets && $net ni {avdd avss}} {
+            lappend forbidden $pair_keepout
         }
         set xs [dict get $pin_x $net]
         set preferred [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
@@ -750,26 +800,62 @@ if {[catch {
             }
         }
         set levels {}
-        set entries {}
-        dict for {net span} [dict get $spans $row] {
-            if {$net ni {avss avdd}} {lappend entries [list $net {*}$span]}
+        set row_spans [dict get $spans $row]
+        if {$row == 2} {
+            set row_spans [mirrored_spans $row_spans $mirror_x]
         }
-        foreach entry [lsort -real -index 1 $entries] {
-            lassign $entry net left right
+        set entries {}
+        set padded {}
+        dict for {net span} $row_spans {
+            if {$net in {avss avdd}} continue
+            lassign $span left right
             set middle [expr {($left + $right) / 2.0}]
-            set left [expr {min($left - 0.2, $middle - 0.6)}]
-            set right [expr {max($right + 0.2, $middle + 0.6)}]
-            set quiet [expr {$net in $quiet_nets}]
-            set level 0
-            while {![level_free $levels $level $left $right $quiet]} {
-                incr level
+            dict set padded $net [list [expr {min($left - 0.2, $middle - 0.6)}] [expr {max($right + 0.2, $middle + 0.6)}]]
+            lappend entries [list $net {*}$span]
+        }
+        # Switched nets take the lower levels, analog nets the upper ones and the summing nodes
+        # the top two, one shield level apart, so that no stub of another net reaches a summing
+        # node and no stub of a switched net reaches an analog track. In the mirrored row the
+        # two halves of an analog pair share a level, or take levels two apart where they
+        # overlap, so that both meet the same crossings.
+        set floor 0
+        foreach group {0 1 2} {
+            foreach entry [lsort -real -index 1 $entries] {
+                set net [lindex $entry 0]
+                set quiet [expr {$net in $quiet_nets}]
+                set net_group [expr {$net in {sump sumn} ? 2 : $quiet}]
+                if {$net_group != $group || [dict exists $tracks $row $net]} continue
+                set mate [expr {$row == 2 ? [mate_of $net] : ""}]
+                if {$mate ne "" && ![dict exists $padded $mate]} {
+                    set mate ""
+                }
+                lassign [dict get $padded $net] left right
+                set level $floor
+                if {$mate eq ""} {
+                    while {![level_free $levels $level $left $right $quiet]} {
+                        incr level
+                    }
+                    set placed [list $net $level]
+                } else {
+                    lassign [dict get $padded $mate] mate_left mate_right
+                    set step [expr {$left < $mate_right + $track_width && $mate_left < $right + $track_width ? 2 : 0}]
+                    while {![level_free $levels $level $left $right $quiet] ||
+                           ![level_free $levels [expr {$level + $step}] $mate_left $mate_right $quiet]} {
+                        incr level
+                    }
+                    set placed [list $net $level $mate [expr {$level + $step}]]
+                }
+                foreach {name name_level} $placed {
+                    lassign [dict get $padded $name] name_left name_right
+                    while {[llength $levels] <= $name_level} {
+                        lappend levels {}
+                    }
+                    lset levels $name_level [concat [lindex $levels $name_level] [list [list $name_left $name_right $quiet]]]
+                    set y [expr {$base + $name_level * $track_pitch}]
+                    dict set tracks $row $name [list $name_left $y $name_right [expr {$y + $track_width}]]
+                }
             }
-            while {[llength $levels] <= $level} {
-                lappend levels {}
-            }
-            lset levels $level [concat [lindex $levels $level] [list [list $left $right $quiet]]]
-            set y [expr {$base + $level * $track_pitch}]
-            dict set tracks $row $net [list $left $y $right [expr {$y + $track_width}]]
+            set floor [expr {[llength $levels] + 1}]
         }
         # AVSS shields on the empty levels beside every analog track, each tied down to the
         # row's AVSS track by a metal2 jumper clear of the stubs

@@ -63,18 +63,19 @@ C {devices/lab_pin.sym} 360 -920 0 1 {name=l7 sig_type=std_logic lab=FOLDP}
 C {devices/lab_pin.sym} 360 -950 0 1 {name=l8 sig_type=std_logic lab=TAIL}
 C {sky130_fd_pr/pfet_01v8.sym} 560 -950 0 0 {name=MPT
 L=1
-W=3.125
-nf=1
-mult=28
-ad=0.90625 as=0.90625
-pd=6.83 ps=6.83
-nrd=0.0928 nrs=0.0928
+W=87.5
+nf=7
+mult=1
+ad=14.5 as=14.5
+pd=102.32 ps=102.32
+nrd=0.00331429 nrs=0.00331429
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {28 units of MPBT: 76 uA
-tail at tt} 520 -905 0 0 0.2 0.2 {}
+T {7 MPBT widths (87.5/1 in 7
+fingers of 12.5): 76 uA tail
+at tt} 520 -905 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 580 -980 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 540 -950 0 0 {name=l10 sig_type=std_logic lab=VBT}
 C {devices/lab_pin.sym} 580 -920 0 1 {name=l11 sig_type=std_logic lab=TAIL}
@@ -82,32 +83,32 @@ C {devices/lab_pin.sym} 580 -950 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {Folded cascode: NMOS sinks and cascodes, PMOS cascodes and top sources} 40 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 -650 0 0 {name=MNS1
 L=4
-W=2.25
-nf=1
-mult=28
-ad=0.6525 as=0.6525
-pd=5.08 ps=5.08
-nrd=0.12889 nrs=0.12889
+W=63
+nf=7
+mult=1
+ad=10.44 as=10.44
+pd=74.32 ps=74.32
+nrd=0.00460317 nrs=0.00460317
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {28 VBN units (2.25/4): 74
-uA for pair and cascode,
-long L for output
-resistance} 80 -605 0 0 0.2 0.2 {}
+T {28 VBN units (63/4, 7
+fingers of 9): 74 uA for pair
+and cascode, long L for
+output resistance} 80 -605 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 140 -680 0 1 {name=l13 sig_type=std_logic lab=FOLDN}
 C {devices/lab_pin.sym} 100 -650 0 0 {name=l14 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 140 -620 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 140 -650 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 340 -650 0 0 {name=MNS2
 L=4
-W=2.25
-nf=1
-mult=28
-ad=0.6525 as=0.6525
-pd=5.08 ps=5.08
-nrd=0.12889 nrs=0.12889
+W=63
+nf=7
+mult=1
+ad=10.44 as=10.44
+pd=74.32 ps=74.32
+nrd=0.00460317 nrs=0.00460317
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -120,16 +121,16 @@ C {devices/lab_pin.sym} 360 -650 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -650 0 0 {name=MNC1
 L=2
 W=48
-nf=8
+nf=2
 mult=1
-ad=6.96 as=8.7
-pd=50.32 ps=62.9
-nrd=0.0060417 nrs=0.0060417
+ad=6.96 as=13.92
+pd=48.58 ps=97.16
+nrd=0.00604167 nrs=0.00604167
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {48/2 in 8 fingers: vdsat
+T {48/2 in 2 fingers: vdsat
 0.11 V at 36 uA for output
 swing, L=2 for gain} 520 -605 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 580 -680 0 1 {name=l21 sig_type=std_logic lab=OUTN}
@@ -139,11 +140,11 @@ C {devices/lab_pin.sym} 580 -650 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 780 -650 0 0 {name=MNC2
 L=2
 W=48
-nf=8
+nf=2
 mult=1
-ad=6.96 as=8.7
-pd=50.32 ps=62.9
-nrd=0.0060417 nrs=0.0060417
+ad=6.96 as=13.92
+pd=48.58 ps=97.16
+nrd=0.00604167 nrs=0.00604167
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -156,16 +157,16 @@ C {devices/lab_pin.sym} 800 -650 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -650 0 0 {name=MPC1
 L=1
 W=60
-nf=6
+nf=2
 mult=1
-ad=8.7 as=11.6
-pd=61.74 ps=82.32
-nrd=0.0048333 nrs=0.0048333
+ad=8.7 as=17.4
+pd=60.58 ps=121.16
+nrd=0.00483333 nrs=0.00483333
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {60/1 in 6 fingers: vdsat
+T {60/1 in 2 fingers: vdsat
 0.13 V at 36 uA for output
 swing} 960 -605 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 -680 0 1 {name=l29 sig_type=std_logic lab=PCN}
@@ -175,11 +176,11 @@ C {devices/lab_pin.sym} 1020 -650 0 1 {name=l32 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1220 -650 0 0 {name=MPC2
 L=1
 W=60
-nf=6
+nf=2
 mult=1
-ad=8.7 as=11.6
-pd=61.74 ps=82.32
-nrd=0.0048333 nrs=0.0048333
+ad=8.7 as=17.4
+pd=60.58 ps=121.16
+nrd=0.00483333 nrs=0.00483333
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -191,32 +192,32 @@ C {devices/lab_pin.sym} 1240 -620 0 1 {name=l35 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1240 -650 0 1 {name=l36 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 -650 0 0 {name=MPS1
 L=2
-W=6.25
-nf=1
-mult=16
-ad=1.8125 as=1.8125
-pd=13.08 ps=13.08
-nrd=0.0464 nrs=0.0464
+W=100
+nf=4
+mult=1
+ad=14.5 as=21.75
+pd=101.16 ps=151.74
+nrd=0.0029 nrs=0.0029
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {16 units of MPB (6.25/2):
-42 uA, 36 uA to the
-cascode and 5.5 uA to the
-CM pair} 1400 -605 0 0 0.2 0.2 {}
+T {4 MPB widths (100/2, 4
+fingers of 25): 42 uA, 36 uA
+to the cascode and 5.5 uA to
+the CM pair} 1400 -605 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1460 -680 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1420 -650 0 0 {name=l38 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1460 -620 0 1 {name=l39 sig_type=std_logic lab=PCN}
 C {devices/lab_pin.sym} 1460 -650 0 1 {name=l40 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 -650 0 0 {name=MPS2
 L=2
-W=6.25
-nf=1
-mult=16
-ad=1.8125 as=1.8125
-pd=13.08 ps=13.08
-nrd=0.0464 nrs=0.0464
+W=100
+nf=4
+mult=1
+ad=14.5 as=21.75
+pd=101.16 ps=151.74
+nrd=0.0029 nrs=0.0029
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -247,17 +248,17 @@ C {devices/lab_pin.sym} 1900 -620 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1900 -650 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -650 0 0 {name=MPCB
 L=4
-W=2.5
+W=10
 nf=1
 mult=1
-ad=0.725 as=0.725
-pd=5.58 ps=5.58
-nrd=0.116 nrs=0.116
+ad=2.9 as=2.9
+pd=20.58 ps=20.58
+nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {2.5/4 diode at 2.7 uA puts
+T {10/4 diode at 10.8 uA puts
 VBPC 1.36 V below VDD, the
 PMOS cascode gate} 2060 -605 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2120 -680 0 1 {name=l49 sig_type=std_logic lab=VDD}
@@ -336,17 +337,17 @@ C {devices/lab_pin.sym} 800 -320 0 1 {name=l67 sig_type=std_logic lab=CMT}
 C {devices/lab_pin.sym} 800 -350 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -350 0 0 {name=MCMT
 L=4
-W=2.25
-nf=1
-mult=8
-ad=0.6525 as=0.6525
-pd=5.08 ps=5.08
-nrd=0.12889 nrs=0.12889
+W=18
+nf=2
+mult=1
+ad=2.61 as=5.22
+pd=18.58 ps=37.16
+nrd=0.0161111 nrs=0.0161111
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {8 VBN units: 21 uA CM tail} 960 -305 0 0 0.2 0.2 {}
+T {8 VBN units (18/4, 2 fingers of 9): 21 uA CM tail} 960 -305 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 -380 0 1 {name=l69 sig_type=std_logic lab=CMT}
 C {devices/lab_pin.sym} 980 -350 0 0 {name=l70 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1020 -320 0 1 {name=l71 sig_type=std_logic lab=VSS}
@@ -687,90 +688,91 @@ C {devices/lab_pin.sym} 360 280 0 1 {name=l151 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 360 250 0 1 {name=l152 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 560 250 0 0 {name=MNB
 L=4
-W=2.25
+W=9
 nf=1
-mult=4
-ad=0.6525 as=0.6525
-pd=5.08 ps=5.08
-nrd=0.12889 nrs=0.12889
+mult=1
+ad=2.61 as=2.61
+pd=18.58 ps=18.58
+nrd=0.0322222 nrs=0.0322222
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {4 VBN units of 2.25/4,
-diode} 520 295 0 0 0.2 0.2 {}
+T {4 VBN units (9/4), diode;
+every VBN mirror uses 9 um
+fingers so ratios hold} 520 295 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 580 220 0 1 {name=l153 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 540 250 0 0 {name=l154 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 580 280 0 1 {name=l155 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 580 250 0 1 {name=l156 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 780 250 0 0 {name=MNFP
 L=4
-W=2.25
+W=9
 nf=1
-mult=4
-ad=0.6525 as=0.6525
-pd=5.08 ps=5.08
-nrd=0.12889 nrs=0.12889
+mult=1
+ad=2.61 as=2.61
+pd=18.58 ps=18.58
+nrd=0.0322222 nrs=0.0322222
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {4 VBN units, 10.8 uA into
-MPB} 740 295 0 0 0.2 0.2 {}
+T {4 VBN units (9/4), 10.8 uA
+into MPB} 740 295 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 800 220 0 1 {name=l157 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 760 250 0 0 {name=l158 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 800 280 0 1 {name=l159 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 800 250 0 1 {name=l160 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 250 0 0 {name=MPB
 L=2
-W=6.25
+W=25
 nf=1
-mult=4
-ad=1.8125 as=1.8125
-pd=13.08 ps=13.08
-nrd=0.0464 nrs=0.0464
+mult=1
+ad=7.25 as=7.25
+pd=50.58 ps=50.58
+nrd=0.0116 nrs=0.0116
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {4 units of 6.25/2, diode
-for VBP} 960 295 0 0 0.2 0.2 {}
+T {25/2 diode for VBP; the
+sources use the same finger} 960 295 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 220 0 1 {name=l161 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 980 250 0 0 {name=l162 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1020 280 0 1 {name=l163 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1020 250 0 1 {name=l164 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1220 250 0 0 {name=MNFT
 L=4
-W=2.25
+W=9
 nf=1
 mult=1
-ad=0.6525 as=0.6525
-pd=5.08 ps=5.08
-nrd=0.12889 nrs=0.12889
+ad=2.61 as=2.61
+pd=18.58 ps=18.58
+nrd=0.0322222 nrs=0.0322222
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {one VBN unit, 2.7 uA into
-MPBT} 1180 295 0 0 0.2 0.2 {}
+T {4 VBN units (9/4), 10.8 uA
+into MPBT} 1180 295 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1240 220 0 1 {name=l165 sig_type=std_logic lab=VBT}
 C {devices/lab_pin.sym} 1200 250 0 0 {name=l166 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1240 280 0 1 {name=l167 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1240 250 0 1 {name=l168 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 250 0 0 {name=MPBT
 L=1
-W=3.125
+W=12.5
 nf=1
 mult=1
-ad=0.90625 as=0.90625
-pd=6.83 ps=6.83
-nrd=0.0928 nrs=0.0928
+ad=3.625 as=3.625
+pd=25.58 ps=25.58
+nrd=0.0232 nrs=0.0232
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {one MPT unit (3.125/1),
-diode for VBT} 1400 295 0 0 0.2 0.2 {}
+T {12.5/1 diode for VBT, one
+finger of MPT} 1400 295 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1460 220 0 1 {name=l169 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1420 250 0 0 {name=l170 sig_type=std_logic lab=VBT}
 C {devices/lab_pin.sym} 1460 280 0 1 {name=l171 sig_type=std_logic lab=VBT}
@@ -794,18 +796,18 @@ C {devices/lab_pin.sym} 1680 280 0 1 {name=l175 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 1680 250 0 1 {name=l176 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 250 0 0 {name=MNFC
 L=4
-W=2.25
+W=9
 nf=1
 mult=1
-ad=0.6525 as=0.6525
-pd=5.08 ps=5.08
-nrd=0.12889 nrs=0.12889
+ad=2.61 as=2.61
+pd=18.58 ps=18.58
+nrd=0.0322222 nrs=0.0322222
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {one VBN unit, 2.7 uA into
-MPCB} 1840 295 0 0 0.2 0.2 {}
+T {4 VBN units (9/4), 10.8 uA
+into MPCB} 1840 295 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1900 220 0 1 {name=l177 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 1860 250 0 0 {name=l178 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1900 280 0 1 {name=l179 sig_type=std_logic lab=VSS}

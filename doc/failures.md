@@ -147,6 +147,20 @@ Each entry is a failure met while building bohrix, with its cause and the fix.
   residue. The benches run at reltol = 3e-4: 2.40 LSB in 29.7 minutes of CPU at tt with the default
   solver, and KLU took 10 % less time than the default on an 8 µs window, so it is on too.
   The phase generator's transistors and edges set the step count; the next saving is there.
+- **The extracted core doubled the converter's run time.** The convert run took 68 to 72
+  minutes of CPU on the extracted core against 32 on the schematic, and the whole CI run 79
+  minutes. A scratch residue run with every extracted wiring capacitor deleted took as long as
+  the full extracted netlist, so the time goes to the devices: Magic extracts each finger as a
+  device, and the OTA's mirrors, drawn as 28, 16 and 8 units of 2.25 to 6.25 µm, gave 136
+  devices. The first lean draft drew them as a few wide fingers of different widths (21 µm
+  for the NMOS sinks against a 9 µm diode); the model bins differ across those widths, the
+  fold-node currents no longer balanced inside the CMFB's range, and the output common mode
+  fell to 0.32 V in a scratch residue run. Each mirror family now uses one finger width: 9 µm
+  for every VBN device (the VBT and VBPC branches grew from one unit to four, 10.8 µA each),
+  12.5 µm for VBT and 25 µm for VBP, and the cascodes have two fingers. The extracted core has
+  256 devices instead of 378, and the residue bench at tt took 10.5 minutes instead of 17.3
+  (`signoff sim` runs on 2026-12-21). The loop bench at tt gives 84.3° and 68.0 dB of gain
+  against 84.0° and 67.2 dB in the CI run of commit ba1d613.
 
 ## MDAC
 
@@ -174,13 +188,33 @@ Each entry is a failure met while building bohrix, with its cause and the fix.
 
 ## Open
 
-- **Residue scatter on the extracted core.** The residue bench on the extracted core gives
+- **Residue scatter on the extracted core.** The residue bench on the extracted core gave
   0.93 mV at tt, 0.95 mV at ss and 0.96 mV at ff against the core's 0.6 mV row in the CI run of
-  commit c5f48d7, and gave 0.80, 0.62 and 1.09 mV before the R3 change in the bias generator
-  (`signoff sim` runs on 2026-12-21). The schematic gives 0.15, 0.19 and 0.33 mV. It is not a smooth bend. The held
-  value of each input is off by up to 0.32 mV at tt in proportion to the last residue of the
-  conversion before it, and the first residue is still moving by 0.3 to 0.9 mV in the last
-  20 ns of φ2, where the extracted core settles with a time constant of about 12 ns. The
-  extraction puts about 110 fF of wiring on each summing node, 25 fF of it to the OTA's tail
-  and 18 fF to its folding node, which lowers the amplify feedback factor. The next attempt
-  is more OTA bandwidth or less summing-node wiring; neither was tried yet (first attempt).
+  commit ba1d613; the schematic gives 0.15, 0.19 and 0.33 mV. Most of it is in the held value,
+  which scattered by up to 0.4 mV about its line, partly with the conversion before it.
+  In scratch copies of the extracted netlist (first layout), an ideal, fast output
+  common-mode control in parallel left the held value as it was, so the common-mode loop's
+  slow recovery is not the cause, and deleting every wiring capacitor on the MDAC's nets
+  brought the held value within 0.1 mV of the schematic's on the two conversions run. The summing nodes' couplings differed
+  between the halves: 9.6 fF more to AVSS on sumn, whose track was longer because the
+  common-centroid pair puts its gates outside sump's, and 0.11 fF more from the
+  reference-select line rn, whose metal4 spine ran over the input pair; a decision line
+  there moves the held value with the last decision (0.16 fF and about 0.18 mV by hand in a
+  later draft).
+  Second attempt: the router now gives each analog pair of the mirrored row mirror-image
+  tracks on one level (or two levels apart where they overlap), puts switched nets below the
+  analog ones and the summing nodes on the top two levels, and keeps switched spines 20 µm
+  clear of the input pair. A draft without the top-level rule let the Cs bottom plates'
+  stubs cross the summing-node tracks (0.37 fF each, with ±0.6 V from the last decision on
+  them) and gave 1.11 mV at tt. The summing nodes' couplings now match within 0.2 fF except
+  VCM (1.2 fF) and the OTA's CMC node (0.3 fF). The residue bench gives 0.60 mV at tt,
+  0.53 mV at ss and 0.64 mV at ff (`signoff run signoff/bohrix_core.toml` on 2026-12-21, with
+  the lean OTA below), still above 0.6 at tt and ff. In scratch copies of this layout at tt,
+  the residue's largest distance from a straight line through the sampled inputs is 0.43 mV
+  as extracted, 0.18 mV without any wiring capacitor, and 0.36 to 0.42 mV with any one group
+  of the summing nodes' small couplings deleted (Ch and Cs/Cf plates, outputs, VCM and CMC,
+  clocks and decision lines), so what is left is spread over many couplings and over the
+  summing node's 100 fF of wiring, which keeps more of the last residue's summing-node voltage
+  (the OTA's 68 dB leaves 0.2 mV there at full scale). The next attempt is the placement: Cs,
+  Cf and Ch beside the input pair with each OTA half on its own side, so that the summing-node
+  track shrinks from about 230 µm to a few tens.
