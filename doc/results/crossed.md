@@ -46,17 +46,17 @@ Not a sign-off. Schematic of bohrix_phases, bohrix_comparator; runs in build/sig
 `signoff sim crossed/bohrix_crossed.toml loop -j 2 --samples 0` ran for 2 minutes and exited with status 0.
 
 ```
-loop ss_1v62_105c: ugf_dm=3.0423e+07, ugf_cm=2.5703e+06, tdm_lf=62.188, tcm_lf=27.545, gain_mid=65.663, gain_hi=59.227, gain_lo=59.227, pm_dm_ph=-91.303, pm_cm_ph=-89.591, phase_margin_deg=88.697, cm_phase_margin_deg=90.409, ugf_mhz=30.423, cm_ugf_mhz=2.5703, gain_mid_db=65.663, gain_hi_db=59.227, gain_lo_db=59.227, ugf_b1=2.8235e+06, ugf_b2=2.7724e+06, ugf_b0=4.3559e+06, ph_b1=-87.281, ph_b2=-87.112, ph_b0=-90.05, vcmi_phase_margin_deg=89.95, vcmi_ugf_mhz=4.3559
-loop ff_1v62_105c: ugf_dm=2.8323e+07, ugf_cm=2.6527e+06, tdm_lf=60.428, tcm_lf=28.668, gain_mid=63.952, gain_hi=57.625, gain_lo=57.625, pm_dm_ph=-95.075, pm_cm_ph=-90.521, phase_margin_deg=84.925, cm_phase_margin_deg=89.479, ugf_mhz=28.323, cm_ugf_mhz=2.6527, gain_mid_db=63.952, gain_hi_db=57.625, gain_lo_db=57.625, ugf_b1=2.1862e+06, ugf_b2=2.1468e+06, ugf_b0=3.3862e+06, ph_b1=-88.393, ph_b2=-88.323, ph_b0=-89.648, vcmi_phase_margin_deg=90.353, vcmi_ugf_mhz=3.3862
-loop ff_1v98_m40c: ugf_dm=3.8342e+07, ugf_cm=3.4597e+06, tdm_lf=64.431, tcm_lf=31.098, gain_mid=67.688, gain_hi=67.014, gain_lo=67.014, pm_dm_ph=-98.481, pm_cm_ph=-92.313, phase_margin_deg=81.519, cm_phase_margin_deg=87.687, ugf_mhz=38.342, cm_ugf_mhz=3.4597, gain_mid_db=67.688, gain_hi_db=67.014, gain_lo_db=67.014, ugf_b1=3.2239e+06, ugf_b2=3.1642e+06, ugf_b0=4.9923e+06, ph_b1=-88.968, ph_b2=-88.916, ph_b0=-89.995, vcmi_phase_margin_deg=90.005, vcmi_ugf_mhz=4.9923
-loop ss_low_rc: ugf_dm=4.044e+07, ugf_cm=2.7278e+06, tdm_lf=64.807, tcm_lf=25.213, gain_mid=68.012, gain_hi=66.247, gain_lo=66.247, pm_dm_ph=-89.352, pm_cm_ph=-89.46, phase_margin_deg=90.648, cm_phase_margin_deg=90.54, ugf_mhz=40.44, cm_ugf_mhz=2.7278, gain_mid_db=68.013, gain_hi_db=66.247, gain_lo_db=66.247, ugf_b1=4.3458e+06, ugf_b2=4.2634e+06, ugf_b0=6.9774e+06, ph_b1=-86.75, ph_b2=-86.538, ph_b0=-90.354, vcmi_phase_margin_deg=89.646, vcmi_ugf_mhz=6.9774
-loop ff_high_rc: ugf_dm=2.8499e+07, ugf_cm=2.6195e+06, tdm_lf=61.618, tcm_lf=30.449, gain_mid=65.188, gain_hi=63.551, gain_lo=63.551, pm_dm_ph=-98.678, pm_cm_ph=-91.385, phase_margin_deg=81.322, cm_phase_margin_deg=88.615, ugf_mhz=28.499, cm_ugf_mhz=2.6195, gain_mid_db=65.188, gain_hi_db=63.551, gain_lo_db=63.551, ugf_b1=1.8045e+06, ugf_b2=1.7739e+06, ugf_b0=2.6932e+06, ph_b1=-88.771, ph_b2=-88.73, ph_b0=-89.539, vcmi_phase_margin_deg=90.461, vcmi_ugf_mhz=2.6932
-loop tt_high_rc: ugf_dm=3.3678e+07, ugf_cm=3.1395e+06, tdm_lf=63.869, tcm_lf=30.077, gain_mid=67.223, gain_hi=65.784, gain_lo=65.784, pm_dm_ph=-96.001, pm_cm_ph=-91.635, phase_margin_deg=83.999, cm_phase_margin_deg=88.365, ugf_mhz=33.678, cm_ugf_mhz=3.1395, gain_mid_db=67.223, gain_hi_db=65.784, gain_lo_db=65.784, ugf_b1=2.3457e+06, ugf_b2=2.3055e+06, ugf_b0=3.499e+06, ph_b1=-88.735, ph_b2=-88.678, ph_b0=-89.749, vcmi_phase_margin_deg=90.251, vcmi_ugf_mhz=3.499
-loop tt_low_rc: ugf_dm=3.4044e+07, ugf_cm=2.9353e+06, tdm_lf=63.869, tcm_lf=29.388, gain_mid=67.223, gain_hi=65.784, gain_lo=65.784, pm_dm_ph=-95.973, pm_cm_ph=-90.814, phase_margin_deg=84.027, cm_phase_margin_deg=89.186, ugf_mhz=34.044, cm_ugf_mhz=2.9353, gain_mid_db=67.223, gain_hi_db=65.784, gain_lo_db=65.784, ugf_b1=3.6728e+06, ugf_b2=3.6006e+06, ugf_b0=5.9312e+06, ph_b1=-88.401, ph_b2=-88.303, ph_b0=-90.234, vcmi_phase_margin_deg=89.766, vcmi_ugf_mhz=5.9312
-loop sf: ugf_dm=3.5017e+07, ugf_cm=3.0301e+06, tdm_lf=64.333, tcm_lf=28.648, gain_mid=67.653, gain_hi=66.207, gain_lo=66.207, pm_dm_ph=-96.659, pm_cm_ph=-91.367, phase_margin_deg=83.341, cm_phase_margin_deg=88.632, ugf_mhz=35.017, cm_ugf_mhz=3.0301, gain_mid_db=67.653, gain_hi_db=66.207, gain_lo_db=66.207, ugf_b1=2.7686e+06, ugf_b2=2.7182e+06, ugf_b0=4.2867e+06, ph_b1=-88.777, ph_b2=-88.713, ph_b0=-89.967, vcmi_phase_margin_deg=90.033, vcmi_ugf_mhz=4.2867
-loop fs: ugf_dm=3.2738e+07, ugf_cm=3.0447e+06, tdm_lf=63.285, tcm_lf=30.688, gain_mid=66.692, gain_hi=65.269, gain_lo=65.269, pm_dm_ph=-95.252, pm_cm_ph=-90.913, phase_margin_deg=84.748, cm_phase_margin_deg=89.087, ugf_mhz=32.738, cm_ugf_mhz=3.0447, gain_mid_db=66.692, gain_hi_db=65.269, gain_lo_db=65.269, ugf_b1=2.9469e+06, ugf_b2=2.8926e+06, ugf_b0=4.5608e+06, ph_b1=-88.354, ph_b2=-88.268, ph_b0=-89.878, vcmi_phase_margin_deg=90.122, vcmi_ugf_mhz=4.5608
-row loop_stability, met on the schematic: 81.3217 (at least 60) at ff_high_rc; 9 values from 81.322 to 90.648
-row cm_stability, met on the schematic: 87.687 (at least 45) at ff_1v98_m40c; 9 values from 87.687 to 90.54
+loop ss_1v62_105c: ugf_dm=3.0565e+07, ugf_cm=2.7259e+06, tdm_lf=62.809, tcm_lf=27.737, gain_mid=66.313, gain_hi=59.221, gain_lo=59.221, pm_dm_ph=-90.988, pm_cm_ph=-89.14, phase_margin_deg=89.012, cm_phase_margin_deg=90.86, ugf_mhz=30.565, cm_ugf_mhz=2.7259, gain_mid_db=66.314, gain_hi_db=59.221, gain_lo_db=59.221, ugf_b1=2.8235e+06, ugf_b2=2.7724e+06, ugf_b0=4.3559e+06, ph_b1=-87.281, ph_b2=-87.112, ph_b0=-90.05, vcmi_phase_margin_deg=89.95, vcmi_ugf_mhz=4.3559
+loop ff_1v62_105c: ugf_dm=2.8334e+07, ugf_cm=2.7829e+06, tdm_lf=61.115, tcm_lf=28.883, gain_mid=64.663, gain_hi=56.292, gain_lo=56.292, pm_dm_ph=-94.95, pm_cm_ph=-89.941, phase_margin_deg=85.05, cm_phase_margin_deg=90.059, ugf_mhz=28.334, cm_ugf_mhz=2.7829, gain_mid_db=64.663, gain_hi_db=56.292, gain_lo_db=56.292, ugf_b1=2.1862e+06, ugf_b2=2.1468e+06, ugf_b0=3.3862e+06, ph_b1=-88.393, ph_b2=-88.323, ph_b0=-89.648, vcmi_phase_margin_deg=90.353, vcmi_ugf_mhz=3.3862
+loop ff_1v98_m40c: ugf_dm=3.835e+07, ugf_cm=3.5738e+06, tdm_lf=65.22, tcm_lf=31.179, gain_mid=68.518, gain_hi=67.848, gain_lo=67.848, pm_dm_ph=-98.249, pm_cm_ph=-91.32, phase_margin_deg=81.751, cm_phase_margin_deg=88.68, ugf_mhz=38.35, cm_ugf_mhz=3.5738, gain_mid_db=68.519, gain_hi_db=67.848, gain_lo_db=67.848, ugf_b1=3.2239e+06, ugf_b2=3.1642e+06, ugf_b0=4.9923e+06, ph_b1=-88.968, ph_b2=-88.916, ph_b0=-89.995, vcmi_phase_margin_deg=90.005, vcmi_ugf_mhz=4.9923
+loop ss_low_rc: ugf_dm=4.0662e+07, ugf_cm=2.9525e+06, tdm_lf=65.708, tcm_lf=25.693, gain_mid=68.963, gain_hi=67.175, gain_lo=67.175, pm_dm_ph=-88.914, pm_cm_ph=-88.832, phase_margin_deg=91.086, cm_phase_margin_deg=91.168, ugf_mhz=40.662, cm_ugf_mhz=2.9525, gain_mid_db=68.963, gain_hi_db=67.175, gain_lo_db=67.175, ugf_b1=4.3458e+06, ugf_b2=4.2634e+06, ugf_b0=6.9774e+06, ph_b1=-86.75, ph_b2=-86.538, ph_b0=-90.354, vcmi_phase_margin_deg=89.646, vcmi_ugf_mhz=6.9774
+loop ff_high_rc: ugf_dm=2.851e+07, ugf_cm=2.6257e+06, tdm_lf=62.137, tcm_lf=30.267, gain_mid=65.727, gain_hi=64.139, gain_lo=64.139, pm_dm_ph=-98.554, pm_cm_ph=-90.834, phase_margin_deg=81.446, cm_phase_margin_deg=89.166, ugf_mhz=28.51, cm_ugf_mhz=2.6257, gain_mid_db=65.727, gain_hi_db=64.139, gain_lo_db=64.139, ugf_b1=1.8045e+06, ugf_b2=1.7739e+06, ugf_b0=2.6932e+06, ph_b1=-88.771, ph_b2=-88.73, ph_b0=-89.539, vcmi_phase_margin_deg=90.461, vcmi_ugf_mhz=2.6932
+loop tt_high_rc: ugf_dm=3.3762e+07, ugf_cm=3.3207e+06, tdm_lf=64.574, tcm_lf=30.349, gain_mid=67.963, gain_hi=66.509, gain_lo=66.509, pm_dm_ph=-95.745, pm_cm_ph=-90.975, phase_margin_deg=84.255, cm_phase_margin_deg=89.025, ugf_mhz=33.763, cm_ugf_mhz=3.3207, gain_mid_db=67.963, gain_hi_db=66.509, gain_lo_db=66.509, ugf_b1=2.3457e+06, ugf_b2=2.3055e+06, ugf_b0=3.499e+06, ph_b1=-88.735, ph_b2=-88.678, ph_b0=-89.749, vcmi_phase_margin_deg=90.251, vcmi_ugf_mhz=3.499
+loop tt_low_rc: ugf_dm=3.4129e+07, ugf_cm=3.11e+06, tdm_lf=64.574, tcm_lf=29.67, gain_mid=67.963, gain_hi=66.509, gain_lo=66.509, pm_dm_ph=-95.714, pm_cm_ph=-90.195, phase_margin_deg=84.286, cm_phase_margin_deg=89.805, ugf_mhz=34.129, cm_ugf_mhz=3.11, gain_mid_db=67.963, gain_hi_db=66.509, gain_lo_db=66.509, ugf_b1=3.6728e+06, ugf_b2=3.6006e+06, ugf_b0=5.9312e+06, ph_b1=-88.401, ph_b2=-88.303, ph_b0=-90.234, vcmi_phase_margin_deg=89.766, vcmi_ugf_mhz=5.9312
+loop sf: ugf_dm=3.5304e+07, ugf_cm=3.1816e+06, tdm_lf=65.218, tcm_lf=28.825, gain_mid=68.582, gain_hi=67.231, gain_lo=67.231, pm_dm_ph=-96.58, pm_cm_ph=-90.594, phase_margin_deg=83.42, cm_phase_margin_deg=89.406, ugf_mhz=35.304, cm_ugf_mhz=3.1816, gain_mid_db=68.582, gain_hi_db=67.231, gain_lo_db=67.231, ugf_b1=2.7686e+06, ugf_b2=2.7182e+06, ugf_b0=4.2867e+06, ph_b1=-88.777, ph_b2=-88.713, ph_b0=-89.967, vcmi_phase_margin_deg=90.033, vcmi_ugf_mhz=4.2867
+loop fs: ugf_dm=3.2643e+07, ugf_cm=3.2126e+06, tdm_lf=63.815, tcm_lf=30.961, gain_mid=67.249, gain_hi=65.666, gain_lo=65.666, pm_dm_ph=-94.838, pm_cm_ph=-90.437, phase_margin_deg=85.162, cm_phase_margin_deg=89.563, ugf_mhz=32.643, cm_ugf_mhz=3.2126, gain_mid_db=67.249, gain_hi_db=65.666, gain_lo_db=65.666, ugf_b1=2.9469e+06, ugf_b2=2.8926e+06, ugf_b0=4.5608e+06, ph_b1=-88.354, ph_b2=-88.268, ph_b0=-89.878, vcmi_phase_margin_deg=90.122, vcmi_ugf_mhz=4.5608
+row loop_stability, met on the schematic: 81.4458 (at least 60) at ff_high_rc; 9 values from 81.446 to 91.086
+row cm_stability, met on the schematic: 88.6799 (at least 45) at ff_1v98_m40c; 9 values from 88.68 to 91.168
 row vcmi_stability, met on the schematic: 89.6456 (at least 45) at ss_low_rc; 9 values from 89.646 to 90.461
 Not a sign-off. Schematic of bohrix_ota, bohrix_bias; runs in build/signoff/crossed/loop/spec
 ```
@@ -85,16 +85,16 @@ Not a sign-off. Schematic of bohrix_bias, bohrix_tgate; runs in build/signoff/cr
 `signoff sim crossed/bohrix_crossed.toml standby -j 2 --samples 0` ran for 4 minutes and exited with status 0.
 
 ```
-standby ss_1v62_105c: i_avdd=-8.6645e-07, i_vrefp=-4.1426e-11, i_vrefn=-3.8616e-11, i_vcm=-9.4235e-10, pd_current_ua=0.86748
-standby ff_1v62_105c: i_avdd=-9.7424e-07, i_vrefp=-1.0154e-10, i_vrefn=-3.8599e-11, i_vcm=-1.2306e-09, pd_current_ua=0.97561
-standby ff_1v98_m40c: i_avdd=-1.0504e-06, i_vrefp=-8.3993e-13, i_vrefn=1.5599e-12, i_vcm=1.0515e-11, pd_current_ua=1.0504
-standby ss_low_rc: i_avdd=-8.4944e-07, i_vrefp=-1.56e-12, i_vrefn=8.3991e-13, i_vcm=-1.4463e-11, pd_current_ua=0.84946
-standby ff_high_rc: i_avdd=-1.2709e-06, i_vrefp=-4.0298e-11, i_vrefn=-3.789e-11, i_vcm=-1.2401e-09, pd_current_ua=1.2722
-standby tt_high_rc: i_avdd=-9.5412e-07, i_vrefp=-1.217e-12, i_vrefn=1.1829e-12, i_vcm=-1.0638e-11, pd_current_ua=0.95413
-standby tt_low_rc: i_avdd=-9.5412e-07, i_vrefp=-1.217e-12, i_vrefn=1.1829e-12, i_vcm=-1.0637e-11, pd_current_ua=0.95413
-standby sf: i_avdd=-9.5159e-07, i_vrefp=-1.2169e-12, i_vrefn=1.1829e-12, i_vcm=-1.4915e-11, pd_current_ua=0.9516
-standby fs: i_avdd=-9.6201e-07, i_vrefp=-1.2175e-12, i_vrefn=1.1829e-12, i_vcm=-6.9969e-12, pd_current_ua=0.96201
-row standby_current, met on the schematic: 1.27221 (at most 5) at ff_high_rc; 9 values from 0.84946 to 1.2722
+standby ss_1v62_105c: i_avdd=-8.6619e-07, i_vrefp=-4.1427e-11, i_vrefn=-3.8616e-11, i_vcm=-9.527e-10, pd_current_ua=0.86722
+standby ff_1v62_105c: i_avdd=-9.7403e-07, i_vrefp=-1.0154e-10, i_vrefn=-3.8599e-11, i_vcm=-1.2345e-09, pd_current_ua=0.9754
+standby ff_1v98_m40c: i_avdd=-1.0507e-06, i_vrefp=-8.4026e-13, i_vrefn=1.5599e-12, i_vcm=9.319e-12, pd_current_ua=1.0507
+standby ss_low_rc: i_avdd=-8.4939e-07, i_vrefp=-1.5603e-12, i_vrefn=8.3989e-13, i_vcm=-9.4413e-12, pd_current_ua=0.8494
+standby ff_high_rc: i_avdd=-1.2715e-06, i_vrefp=-4.0298e-11, i_vrefn=-3.789e-11, i_vcm=-1.2766e-09, pd_current_ua=1.2729
+standby tt_high_rc: i_avdd=-9.5404e-07, i_vrefp=-1.2173e-12, i_vrefn=1.1829e-12, i_vcm=-7.3956e-12, pd_current_ua=0.95405
+standby tt_low_rc: i_avdd=-9.5404e-07, i_vrefp=-1.2173e-12, i_vrefn=1.1829e-12, i_vcm=-7.4107e-12, pd_current_ua=0.95405
+standby sf: i_avdd=-9.5131e-07, i_vrefp=-1.2173e-12, i_vrefn=1.1828e-12, i_vcm=-1.5032e-11, pd_current_ua=0.95133
+standby fs: i_avdd=-9.6216e-07, i_vrefp=-1.2178e-12, i_vrefn=1.1828e-12, i_vcm=-3.6967e-12, pd_current_ua=0.96217
+row standby_current, met on the schematic: 1.2729 (at most 5) at ff_high_rc; 9 values from 0.8494 to 1.2729
 Not a sign-off. Schematic of bohrix_bias, bohrix_phases; runs in build/signoff/crossed/standby/spec
 ```
 
@@ -122,4 +122,10 @@ child process exited abnormally
 
 ## convert
 
-Not run.
+`signoff sim crossed/bohrix_crossed.toml convert --corner ss_1v62_105c --samples 0` ran for 50 minutes and exited with status 0.
+
+```
+convert ss_1v62_105c: i_avdd=-0.00031591, i_vrefp=-6.3042e-07, i_vrefn=6.0609e-07, i_vcm=3.8222e-09, dc_error_lsb=1.3511, offset_lsb=-1.522, gain_error_pct=-0.2546, radix=1.8939, residue_gain=1.8902, radix_error_pct=0.194, wake_error_lsb=0, wake_half_error_lsb=0, power_mw=0.5122
+row dc_linearity, met on the schematic: 1.3511 (at most 3) at ss_1v62_105c
+Not a sign-off. Schematic of bohrix_bias, bohrix_phases; runs in build/signoff/crossed/convert/spec
+```
