@@ -113,71 +113,67 @@ the logic testbench alone, and `make picture` redraws doc/img/core_layout.png.
 
 ## Results
 
-The figures below come from `signoff sim` runs on 2026-12-21, one bench at one corner, with the
-circuit of commit bf8376e except where a row says otherwise. Converter and core figures are
-simulated with the extracted core (capacitance only) and the bias and phase generators as
-schematics; nothing comes from the model, which is not built yet. The convert and residue runs
-were made with the bias generator's R3 at 49 kΩ, before the mend for ss at 1.62 V and 105 °C
-moved IOTA and VCMI by about 1.3 % at the three corners; the start-up, loop, standby and
-comparator figures were made after it. The CI run of the same commit is the reference, and
-signoff/pending lists every row that is not met. The locked limits are in
+Converter and core figures are simulated with the extracted core (capacitance only) and the
+bias and phase generators as schematics; nothing comes from the model, which is not built yet.
+Rows marked ² come from `signoff sim` and `signoff run` runs on 2026-12-21 with the circuit and
+layout of commit 3e71c5e (the lean OTA mirrors and the symmetric core layout), one bench at one
+corner, before the CI run of that circuit. Rows marked ¹ come from the CI run of commit ba1d613
+on a clean clone, before those changes: the comparator, switch and bias benches do not use the
+OTA, while the loop figures at ss and ff and the standby figures are of the OTA before its
+mirrors were redrawn. signoff/pending lists every row that is not met. The locked limits are in
 signoff/bohrix.limits.toml and signoff/bohrix_core.limits.toml.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| DC error against the endpoint line (convert.dc_error_lsb) ¹ | ≤ 3 LSB | 1.89 | 1.46 | 1.40 | met |
-| same, two mismatch samples at tt ¹ | ≤ 3 LSB | 2.00, 2.37 | | | met |
-| radix estimate (convert.radix) ¹ | 1.84 to 1.96 | 1.8960 | 1.8955 | 1.8951 | met |
-| radix against the measured residue gain (convert.radix_error_pct) ¹ | ±0.1 % | 0.188 (samples 0.177, 0.178) | 0.250 | 0.110 | unmet, in signoff/pending |
-| wake 1 µs and 0.5 µs after PD release ¹ | ±2 LSB | −1, 1 | −2, −2 | −2, −1 | met |
-| analog active power (convert.power_mw) ¹ | ≤ 1.0 mW at tt | 0.475 | 0.377 | 0.587 | met |
-| untrimmed offset and gain error, reported ¹ | | −6.0 LSB, −0.23 % | −4.5 LSB, −0.20 % | −5.0 LSB, −0.34 % | |
-| core residue gain (residue.gain, locked core row) ¹ | 1.84 to 1.96 | 1.8954 | 1.8912 | 1.8941 | met |
-| residue bend (residue.bend_mv, project row) ¹ | ≤ 0.6 mV | 0.93 | 0.95 | 0.96 | unmet, in signoff/pending |
-| bit-0 against bit-1 chord (residue.chord_mismatch_pct, project row) ¹ | ±0.1 % | −0.025 | 0.070 | −0.004 | met |
-| first decisions of the wrong sign (residue.wrong_decisions, project row) ¹ | 0 | 0 | 0 | 0 | met |
-| comparator offset, 30 samples at tt (comparator.offset_mv) | ±15 mV at 3σ | −5.9 to +5.8 | | | met |
-| comparator decision at 1 mV (comparator.decision_ns, project row) | ≤ 5 ns | 1.23 | 2.01 | 0.89 | met |
-| power-down current (standby.pd_current_ua) | ≤ 5 µA | 0.95 | 0.85 | 1.27 | met |
-| OTA loop phase margin (loop.phase_margin_deg) | ≥ 60° | 84.0 | 90.5 | 81.3 | met |
-| CMFB loop phase margin (loop.cm_phase_margin_deg) | ≥ 45° | 88.8 | 89.6 | 89.4 | met |
-| VCMI buffer phase margin (loop.vcmi_phase_margin_deg) | ≥ 45° | 90.0 | 90.1 | 90.0 | met |
-| bias reference loop phase margin (startup.bias_phase_margin_deg) | ≥ 45° | 72.5 | 74.9 | 71.3 | met |
-| bias start-up (startup.start_us) | ≤ 1 µs | 0.31 | 0.42 | 0.26 | met |
-| sampling switch on-resistance (tgate.ron_max_ohm, project row) | ≤ 2 kΩ | 593 | 1762 | 293 | met |
-| core area (bohrix_core.area_um2) | | 90,813 µm² (556 × 163 µm) | | | |
+| DC error against the endpoint line (convert.dc_error_lsb) ² | ≤ 3 LSB | 0.47 | 1.76 | 1.24 | met |
+| same, two mismatch samples at tt ² | ≤ 3 LSB | 0.40, 1.40 | | | met |
+| radix estimate (convert.radix) ² | 1.84 to 1.96 | 1.8965 | 1.8963 | 1.8951 | met |
+| radix against the measured residue gain (convert.radix_error_pct) ² | ±0.1 % | 0.060 (samples 0.143, 0.155) | 0.276 | −0.003 | unmet at ss and on the samples, in signoff/pending |
+| wake 1 µs and 0.5 µs after PD release ² | ±2 LSB | 0, 0 | −1, −1 | 0, 1 | met |
+| analog active power (convert.power_mw) ² | ≤ 1.0 mW at tt | 0.502 | 0.399 | 0.621 | met |
+| untrimmed offset and gain error, reported ² | | −2.0 LSB, −0.18 % | −2.0 LSB, −0.18 % | −2.0 LSB, −0.28 % | |
+| core residue gain (residue.gain, locked core row) ² | 1.84 to 1.96 | 1.8960 | 1.8925 | 1.8941 | met |
+| residue bend (residue.bend_mv, project row) ² | ≤ 0.6 mV | 0.60 | 0.53 | 0.64 | unmet at tt and ff, in signoff/pending |
+| bit-0 against bit-1 chord (residue.chord_mismatch_pct, project row) ² | ±0.1 % | −0.021 | 0.030 | 0.022 | met |
+| first decisions of the wrong sign (residue.wrong_decisions, project row) ² | 0 | 0 | 0 | 0 | met |
+| OTA loop phase margin (loop.phase_margin_deg) ² at tt, ¹ at ss and ff | ≥ 60° | 84.3 | 90.5 | 81.3 | met |
+| CMFB loop phase margin (loop.cm_phase_margin_deg) ² at tt, ¹ at ss and ff | ≥ 45° | 89.4 | 89.6 | 89.4 | met |
+| VCMI buffer phase margin (loop.vcmi_phase_margin_deg) ² at tt, ¹ at ss and ff | ≥ 45° | 90.0 | 90.1 | 90.0 | met |
+| power-down current (standby.pd_current_ua) ¹ | ≤ 5 µA | 0.95 | 0.85 | 1.27 | met |
+| comparator offset, 30 samples at tt (comparator.offset_mv) ¹ | ±15 mV at 3σ | −5.9 to +5.8 | | | met |
+| comparator decision at 1 mV (comparator.decision_ns, project row) ¹ | ≤ 5 ns | 1.23 | 2.01 | 0.89 | met |
+| bias reference loop phase margin (startup.bias_phase_margin_deg) ¹ | ≥ 45° | 72.5 | 74.9 | 71.3 | met |
+| bias start-up (startup.start_us) ¹ | ≤ 1 µs | 0.31 | 0.42 | 0.26 | met |
+| sampling switch on-resistance (tgate.ron_max_ohm, project row) ¹ | ≤ 2 kΩ | 593 | 1762 | 293 | met |
+| core area (bohrix_core.area_um2) ² | | 84,853 µm² (519 × 163 µm) | | | |
 
-¹ From the CI run of commit c5f48d7 on a clean clone (2026-12-21), after the bias mend. signoff labels these rows "on the schematic" because the
-bias and phase generators in the bench stay schematics; the core in them is the extracted
-netlist (1,789 capacitors in the run's cells.spice).
+The loop, standby and start-up benches with the lean OTA also ran at the nine crossed corners
+(doc/results/crossed.md): OTA margin 81.4° at least, CMFB 88.7°, VCMI 89.6°, bias loop 66.3°,
+start-up 0.68 µs at most and standby 1.27 µA at most. signoff labels the converter and core
+rows "on the schematic" because the bias and phase generators in their benches stay
+schematics; the core in them is the extracted netlist.
 
-On the schematic core the residue bench gives a bend of 0.15, 0.19 and 0.33 mV at tt, ss and ff
-and a gain of 1.897, 1.897 and 1.895, and the convert bench at tt gave 0.60 LSB of DC error
-with the first cut of the comparator's switches. The extracted core loses that margin because
-its summing nodes carry about 110 fF of wiring (doc/failures.md). The redundancy split
-(OTA and comparator offsets at every corner) is in doc/design_review.rst, and the crossed
-corners are in doc/results/crossed.md. The logic rows (testbench, reset, back-to-back STARTs,
-PD abort) print 0 failures. SNDR, INL, the solver example, the model's radix and the logic's
-OpenROAD flow have no figure yet, because the model and the flow are not built.
-
-The crossed-corner record holds the short benches at nine crossings. The start-up, loop,
-standby, switch and comparator benches there ran after the bias mend and meet their rows. The
-residue bench at the crossings ran before it: at ss, 1.62 V and 105 °C the unmended bias left
-the core at a gain of 1.80, which is how the fault was found, and the other crossings give bends
-of 0.64 to 1.59 mV. The residue bench after the mend and the convert bench at the worst
-crossing have not been run.
+Before the lean OTA and the symmetric layout, the CI run of commit ba1d613 gave a DC error of
+1.89, 1.46 and 1.40 LSB at tt, ss and ff (2.00 and 2.37 on the samples), radix errors of
+0.188, 0.250 and 0.110 % (0.177 and 0.178 % on the samples) and a residue bend of 0.93, 0.95
+and 0.96 mV. On the schematic core the residue bench gives a bend of 0.15, 0.19 and 0.33 mV.
+What the extraction adds to the summing nodes, and what was changed, is in doc/failures.md.
+The redundancy split (OTA and comparator offsets at every corner) is in
+doc/design_review.rst. The logic rows (testbench, reset, back-to-back STARTs, PD abort) print
+0 failures. SNDR, INL, the solver example, the model's radix and the logic's OpenROAD flow
+have no figure yet, because the model and the flow are not built.
 
 The plots doc/img/residue.png and doc/img/wake.png were drawn by `scripts/plots.gp` from a
 convert run of the first converter on 2026-12-20 (schematic, before the comparator's switches),
-and doc/img/core_layout.png by scripts/core_layout_png.py from the GDS of this commit.
+and doc/img/core_layout.png by scripts/core_layout_png.py from the GDS of commit 3e71c5e.
 
 ## Run time
 
-One convert run at tt on the extracted core took 68 minutes of CPU (71 minutes of wall time
-on a loaded machine), against 32 minutes for the schematic core, so the convert bench's
-time-out is now 110 minutes. The residue bench takes about 8.5 minutes of CPU on the
-schematic core and 17 on the extracted one. CI runs both sign-off configurations at once. The
-clean-clone run of `bash .ci/run` for commit c5f48d7 took 79 minutes of wall time and 424
-CPU-minutes on 8 cores, past the 60-minute target; its only failing items outside the pending
-list were the radix-accuracy rows and the core configuration's listing of the undrawn bias and
-phase generators, both handled in later commits that were not rerun through the whole of CI.
+With the lean OTA, one convert run at tt on the extracted core took 46.5 minutes of CPU
+(`signoff sim` on 2026-12-21, commit 3e71c5e), against 68 minutes before and 32 for the
+schematic core; the extracted core has 256 devices instead of 378, and the residue bench at tt
+takes 10.5 minutes instead of 17. The convert bench's time-out stays at 110 minutes. CI runs
+both sign-off configurations at once. The clean-clone run of `bash .ci/run` for commit c5f48d7,
+before the lean OTA, took 79 minutes of wall time and 424 CPU-minutes on 8 cores, past the
+60-minute target, and the run for commit ba1d613 about 85 minutes with other runs on the
+machine; the run for the lean OTA is recorded below once it has ended.

@@ -160,7 +160,8 @@ Each entry is a failure met while building bohrix, with its cause and the fix.
   12.5 µm for VBT and 25 µm for VBP, and the cascodes have two fingers. The extracted core has
   256 devices instead of 378, and the residue bench at tt took 10.5 minutes instead of 17.3
   (`signoff sim` runs on 2026-12-21). The loop bench at tt gives 84.3° and 68.0 dB of gain
-  against 84.0° and 67.2 dB in the CI run of commit ba1d613.
+  against 84.0° and 67.2 dB in the CI run of commit ba1d613. The two wider bias branches draw
+  16 µA more; the converter's power at tt went from 0.475 to 0.502 mW.
 
 ## MDAC
 
