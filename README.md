@@ -147,9 +147,15 @@ signoff/bohrix.limits.toml and signoff/bohrix_core.limits.toml.
 | sampling switch on-resistance (tgate.ron_max_ohm, project row) ¹ | ≤ 2 kΩ | 593 | 1762 | 293 | met |
 | core area (bohrix_core.area_um2) ² | | 84,853 µm² (519 × 163 µm) | | | |
 
-The loop, standby and start-up benches with the lean OTA also ran at the nine crossed corners
-(doc/results/crossed.md): OTA margin 81.4° at least, CMFB 88.7°, VCMI 89.6°, bias loop 66.3°,
-start-up 0.68 µs at most and standby 1.27 µA at most. signoff labels the converter and core
+The loop, standby, start-up and residue benches with the lean OTA and the symmetric layout
+also ran at the nine crossed corners (`make crossed`, doc/results/crossed.md): OTA margin 81.4°
+at least, CMFB 88.7°, VCMI 89.6°, bias loop 66.3°, start-up 0.68 µs at most, standby 1.27 µA
+at most, core gain 1.8815 to 1.8967 and no wrong decision; the residue bend is 0.42 to 1.59 mV
+(worst at ff with high passives, 0.91 mV at sf). The convert bench at ss, 1.62 V and 105 °C
+gives 1.35 LSB of DC error and a radix error of 0.194 %. The switch and comparator benches at
+the crossings are from the run before the lean OTA, which they do not use. Earlier, the
+start-up bench at ss, 1.62 V and 105 °C found the bias reference latched in a high-current
+state, mended with R3 at 120 kΩ (doc/failures.md). signoff labels the converter and core
 rows "on the schematic" because the bias and phase generators in their benches stay
 schematics; the core in them is the extracted netlist.
 

@@ -100,21 +100,21 @@ Not a sign-off. Schematic of bohrix_bias, bohrix_phases; runs in build/signoff/c
 
 ## residue
 
-`signoff sim crossed/bohrix_crossed.toml residue -j 3 --samples 0` ran for 54 minutes and exited with status 1.
+`signoff sim crossed/bohrix_crossed.toml residue -j 2 --samples 0` ran for 75 minutes and exited with status 1.
 
 ```
-residue ss_1v62_105c: pinp=0.62457..1.173, pinn=0.62468..1.1738, vsp=0.62445..1.1719, vsn=0.62458..1.1731, vhp=0.5025..1.0394, vhn=0.50634..1.0393, vrp=0.53022..1.0135, vrn=0.52874..1.0146, vcomp=-2.6083e-06..1.62, vsupply=1.62, gain=1.8027, gain_bit0=1.8245, chord_mismatch_pct=1.2074, bend_mv=34.302, bend_signed_mv=-34.302, hold_gain=0.97621, wrong_decisions=0
-residue ff_1v62_105c: pinp=0.62506..1.175, pinn=0.62504..1.1751, vsp=0.62507..1.1751, vsn=0.62504..1.1751, vhp=0.62324..1.1814, vhn=0.63185..1.1725, vrp=0.6633..1.1645, vrn=0.65954..1.1682, vcomp=-3.6697e-07..1.62, vsupply=1.62, gain=1.888, gain_bit0=1.888, chord_mismatch_pct=0.002, bend_mv=0.9435, bend_signed_mv=-0.9435, hold_gain=0.99888, wrong_decisions=0
-residue ff_1v98_m40c: pinp=0.62508..1.1751, pinn=0.62506..1.1751, vsp=0.62509..1.1751, vsn=0.62507..1.1751, vhp=0.63481..1.1941, vhn=0.64432..1.1844, vrp=0.67279..1.176, vrn=0.67041..1.18, vcomp=-1.1458e-07..1.98, vsupply=1.98, gain=1.8953, gain_bit0=1.8954, chord_mismatch_pct=0.0067, bend_mv=0.8448, bend_signed_mv=-0.8448, hold_gain=0.99936, wrong_decisions=0
-residue ss_low_rc: pinp=0.62486..1.1748, pinn=0.62484..1.1749, vsp=0.62484..1.1747, vsn=0.62482..1.1748, vhp=0.54492..1.1025, vhn=0.55237..1.0939, vrp=0.58285..1.0867, vrn=0.58382..1.092, vcomp=-2.2447e-07..1.62, vsupply=1.62, gain=1.8955, gain_bit0=1.8959, chord_mismatch_pct=0.0224, bend_mv=0.6378, bend_signed_mv=-0.6378, hold_gain=0.99931, wrong_decisions=0
-residue ff_high_rc: pinp=0.62521..1.1752, pinn=0.62517..1.1752, vsp=0.62524..1.1752, vsn=0.62519..1.1753, vhp=0.67256..1.2304, vhn=0.68091..1.2221, vrp=0.70352..1.2047, vrn=0.69705..1.2079, vcomp=-3.157e-07..1.98, vsupply=1.98, gain=1.8835, gain_bit0=1.8835, chord_mismatch_pct=0.0029, bend_mv=1.5908, bend_signed_mv=-1.5908, hold_gain=0.99914, wrong_decisions=0
-residue tt_high_rc: pinp=0.62505..1.175, pinn=0.62502..1.1751, vsp=0.62506..1.175, vsn=0.62503..1.1751, vhp=0.62211..1.1803, vhn=0.63049..1.1716, vrp=0.6585..1.1601, vrn=0.6541..1.1637, vcomp=-2.3385e-07..1.8, vsupply=1.8, gain=1.8904, gain_bit0=1.892, chord_mismatch_pct=0.0846, bend_mv=1.2981, bend_signed_mv=-1.2981, hold_gain=0.99931, wrong_decisions=0
-residue tt_low_rc: pinp=0.62502..1.175, pinn=0.62501..1.175, vsp=0.62503..1.175, vsn=0.62501..1.175, vhp=0.61009..1.1697, vhn=0.61986..1.1595, vrp=0.64994..1.1541, vrn=0.65001..1.1591, vcomp=-2.4206e-07..1.8, vsupply=1.8, gain=1.8955, gain_bit0=1.8956, chord_mismatch_pct=0.002, bend_mv=0.8108, bend_signed_mv=0.8108, hold_gain=0.99927, wrong_decisions=0
-residue sf: pinp=0.62502..1.175, pinn=0.625..1.175, vsp=0.62502..1.175, vsn=0.62499..1.175, vhp=0.61126..1.1701, vhn=0.62031..1.1607, vrp=0.64604..1.1504, vrn=0.64496..1.1543, vcomp=-2.2753e-07..1.8, vsupply=1.8, gain=1.8953, gain_bit0=1.8947, chord_mismatch_pct=-0.032, bend_mv=1.0555, bend_signed_mv=1.0555, hold_gain=0.99935, wrong_decisions=0
-residue fs: pinp=0.62506..1.175, pinn=0.62504..1.1751, vsp=0.62507..1.1751, vsn=0.62504..1.1751, vhp=0.62328..1.1825, vhn=0.6327..1.1728, vrp=0.66197..1.1663, vrn=0.66121..1.1704, vcomp=-2.4876e-07..1.8, vsupply=1.8, gain=1.8954, gain_bit0=1.8954, chord_mismatch_pct=0.0002, bend_mv=0.7394, bend_signed_mv=-0.7394, hold_gain=0.99928, wrong_decisions=0
-row core_residue_gain, missed on the schematic: 1.802697 (at least 1.84, at most 1.96) at ss_1v62_105c; 9 values from 1.8027 to 1.8955, 1 outside
-row residue_bend, missed on the schematic: 34.3017 (at most 0.6) at ss_1v62_105c; 9 values from 0.6378 to 34.302, 9 outside
-row residue_chords, missed on the schematic: 1.2074 (at least -0.1, at most 0.1) at ss_1v62_105c; 9 values from -0.032 to 1.2074, 1 outside
+residue ss_1v62_105c: pinp=0.625..1.175, pinn=0.62499..1.175, vsp=0.625..1.175, vsn=0.62499..1.175, vhp=0.60861..1.1639, vhn=0.61449..1.1581, vrp=0.64763..1.1528, vrn=0.64799..1.1555, vcomp=5.4091e-08..1.62, vsupply=1.62, gain=1.8914, gain_bit0=1.891, chord_mismatch_pct=-0.0194, bend_mv=0.688, bend_signed_mv=0.688, hold_gain=0.99907, wrong_decisions=0
+residue ff_1v62_105c: pinp=0.62511..1.1751, pinn=0.62509..1.1751, vsp=0.62513..1.1751, vsn=0.6251..1.1752, vhp=0.6394..1.1968, vhn=0.64731..1.1889, vrp=0.68244..1.1869, vrn=0.67872..1.1889, vcomp=6.0738e-08..1.62, vsupply=1.62, gain=1.887, gain_bit0=1.8868, chord_mismatch_pct=-0.0126, bend_mv=0.7341, bend_signed_mv=-0.7341, hold_gain=0.99895, wrong_decisions=0
+residue ff_1v98_m40c: pinp=0.62511..1.1751, pinn=0.6251..1.1751, vsp=0.62511..1.1751, vsn=0.6251..1.1751, vhp=0.65529..1.2098, vhn=0.66011..1.205, vrp=0.68774..1.1936, vrn=0.68745..1.1949, vcomp=1.2423e-08..1.98, vsupply=1.98, gain=1.8967, gain_bit0=1.8965, chord_mismatch_pct=-0.0092, bend_mv=0.597, bend_signed_mv=-0.597, hold_gain=0.99942, wrong_decisions=0
+residue ss_low_rc: pinp=0.6249..1.1749, pinn=0.62489..1.1749, vsp=0.62488..1.1748, vsn=0.62487..1.1748, vhp=0.56624..1.1196, vhn=0.56998..1.1158, vrp=0.60504..1.1104, vrn=0.60668..1.1128, vcomp=-1.2791e-07..1.62, vsupply=1.62, gain=1.8965, gain_bit0=1.8969, chord_mismatch_pct=0.019, bend_mv=0.4265, bend_signed_mv=-0.4265, hold_gain=0.99932, wrong_decisions=0
+residue ff_high_rc: pinp=0.62525..1.1752, pinn=0.62523..1.1753, vsp=0.62528..1.1753, vsn=0.62525..1.1753, vhp=0.68687..1.2455, vhn=0.69586..1.2365, vrp=0.7221..1.2257, vrn=0.71489..1.2281, vcomp=5.8341e-08..1.98, vsupply=1.98, gain=1.8815, gain_bit0=1.8807, chord_mismatch_pct=-0.0434, bend_mv=1.5897, bend_signed_mv=-1.5897, hold_gain=0.99919, wrong_decisions=0
+residue tt_high_rc: pinp=0.62509..1.1751, pinn=0.62508..1.1751, vsp=0.6251..1.1751, vsn=0.62508..1.1751, vhp=0.63874..1.1936, vhn=0.64387..1.1884, vrp=0.67313..1.1773, vrn=0.671..1.1791, vcomp=2.3031e-08..1.8, vsupply=1.8, gain=1.8923, gain_bit0=1.8918, chord_mismatch_pct=-0.0289, bend_mv=0.6794, bend_signed_mv=-0.6794, hold_gain=0.99937, wrong_decisions=0
+residue tt_low_rc: pinp=0.62504..1.175, pinn=0.62503..1.175, vsp=0.62504..1.175, vsn=0.62504..1.1751, vhp=0.62784..1.183, vhn=0.63342..1.1774, vrp=0.6656..1.1723, vrn=0.66652..1.174, vcomp=3.5331e-08..1.8, vsupply=1.8, gain=1.896, gain_bit0=1.8964, chord_mismatch_pct=0.0186, bend_mv=0.4209, bend_signed_mv=-0.4209, hold_gain=0.99928, wrong_decisions=0
+residue sf: pinp=0.62505..1.175, pinn=0.62504..1.1751, vsp=0.62506..1.1751, vsn=0.62504..1.1751, vhp=0.63004..1.1849, vhn=0.63522..1.1797, vrp=0.66507..1.17, vrn=0.66339..1.1719, vcomp=3.5148e-08..1.8, vsupply=1.8, gain=1.8943, gain_bit0=1.8954, chord_mismatch_pct=0.0585, bend_mv=0.9069, bend_signed_mv=-0.9069, hold_gain=0.99941, wrong_decisions=0
+residue fs: pinp=0.62508..1.1751, pinn=0.62508..1.1751, vsp=0.62509..1.1751, vsn=0.62508..1.1751, vhp=0.63932..1.194, vhn=0.64439..1.189, vrp=0.67687..1.1824, vrn=0.67646..1.1839, vcomp=3.0277e-08..1.8, vsupply=1.8, gain=1.8948, gain_bit0=1.8957, chord_mismatch_pct=0.0471, bend_mv=0.5392, bend_signed_mv=-0.5392, hold_gain=0.9993, wrong_decisions=0
+row core_residue_gain, met on the schematic: 1.881467 (at least 1.84, at most 1.96) at ff_high_rc; 9 values from 1.8815 to 1.8967
+row residue_bend, missed on the schematic: 1.5897 (at most 0.6) at ff_high_rc; 9 values from 0.4209 to 1.5897, 5 outside
+row residue_chords, met on the schematic: 0.0585 (at least -0.1, at most 0.1) at sf; 9 values from -0.0434 to 0.0585
 row residue_decisions, met on the schematic: 0 (at most 0) at ss_1v62_105c; 9 values from 0 to 0
 Not a sign-off. Schematic of bohrix_bias, bohrix_phases; runs in build/signoff/crossed/residue/spec
 child process exited abnormally
