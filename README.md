@@ -182,6 +182,7 @@ takes 10.5 minutes instead of 17. The convert bench's time-out stays at 110 minu
 both sign-off configurations at once. The clean-clone run of `bash .ci/run` for commit c5f48d7,
 before the lean OTA, took 79 minutes of wall time and 424 CPU-minutes on 8 cores, past the
 60-minute target, and the run for commit ba1d613 about 85 minutes with other runs on the
-machine. A whole CI run with the lean OTA has not been timed to its end yet; with one convert
-run at 46.5 CPU-minutes at tt (the ss run is slower), it is not expected to fall much below
-the 60-minute target.
+machine. The clean-clone run for commit 316b9ce, with the lean OTA, took 55.8 minutes of wall
+time and 292 CPU-minutes (84 passed, 0 failed, both configurations SIGNOFF OPEN), under the
+60-minute target; two niced crossed-corner simulations shared the machine for its first 12
+minutes.
