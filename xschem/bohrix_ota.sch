@@ -258,9 +258,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {10/4 diode at 10.8 uA puts
-VBPC 1.36 V below VDD, the
-PMOS cascode gate} 2060 -605 0 0 0.2 0.2 {}
+T {10/4 diode at 10.8 uA, four
+times the 2.5/4 at 2.7 uA that
+put VBPC 1.36 V below VDD (not
+remeasured), the PMOS cascode gate} 2060 -605 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2120 -680 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2080 -650 0 0 {name=l50 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 2120 -620 0 1 {name=l51 sig_type=std_logic lab=VBPC}
