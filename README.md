@@ -184,5 +184,5 @@ before the lean OTA, took 79 minutes of wall time and 424 CPU-minutes on 8 cores
 60-minute target, and the run for commit ba1d613 about 85 minutes with other runs on the
 machine. The clean-clone run for commit 316b9ce, with the lean OTA, took 55.8 minutes of wall
 time and 292 CPU-minutes (84 passed, 0 failed, both configurations SIGNOFF OPEN), under the
-60-minute target; two niced crossed-corner simulations shared the machine for its first 12
+60-minute target; niced crossed-corner simulations shared the machine for its first 27
 minutes.
