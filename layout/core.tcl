@@ -572,8 +572,11 @@ if {[catch {
     }
     set sources [concat [pieces xota.xmns1] [pieces xota.xmps1] \
         [mirror [concat [pieces xota.xmns2] [pieces xota.xmps2]]]]
-    set mdac [concat [half_mdac p] [ota_half a] [common_centroid xota.xmpin1 xota.xmpin2] \
-        [mirror [ota_half b]] [mirror [half_mdac n]]]
+    # the reset switches of the summing nodes and outputs sit beside the input pair, the SIN
+    # pair left of the axis and the SCM pair mirrored right of it
+    set mdac [concat [half_mdac p] [ota_half a] [pieces xroi] [pieces xrsi] \
+        [common_centroid xota.xmpin1 xota.xmpin2] \
+        [mirror [concat [pieces xroc] [pieces xrsc]]] [mirror [ota_half b]] [mirror [half_mdac n]]]
 
     # The rest of the OTA (bias, power-down) goes to whichever lower row is shorter, on
     # its shorter side, from the widest piece down.
