@@ -34,13 +34,15 @@ xs4n ctn P1E VCMI AVSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 
 * reset while Ch samples the input (SIN, or SCM in calibration): the summing nodes and the
 * outputs are shorted, so the first hold starts from the same charge on the summing nodes
-* whatever the previous conversion left there (about 4e-4 of its last output, extracted)
+* whatever the previous conversion left there (4e-4 of its last output at tt, fitted to the
+* extracted residue bench)
 * W=1: 9 ns with both summing nodes' 1.1 pF at ss, -40 C (hand estimate); junctions 1 fF a side
 xrsi sump SIN sumn AVSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xrsc sumn SCM sump AVSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-* W=2: a few ns against Cf and the comparator's track load; off, 0.6 V apart, it leaks pA
-xroi outp SIN outn AVSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xroc outn SCM outp AVSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+* lvt: at 0.9 V from a 1.62 V gate the standard device hardly conducts at ss (0.46 mV of bend
+* left at ss, against 0.36 with lvt); W=2 for a few ns against Cf and the comparator's load
+xroi outp SIN outn AVSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xroc outn SCM outp AVSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
 * bottom-plate switches, transmission gates
 * m=2 on the hold capacitor: it sits inside the hold loop
