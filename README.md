@@ -40,7 +40,9 @@ the input on its bottom plate. In each of cycles 1 to 16 the OTA first holds the
 flipping Ch around itself while Cs and Cf sample its output. The comparator tracks the OTA
 outputs through small switches of its own onto two 0.3 pF capacitors. These switches open just
 after the hold phase ends, and the comparator fires behind them, so its kick never reaches the
-OTA or the summing nodes. In the second phase Cf closes the loop, Cs switches to VREFP or VREFN by the
+OTA or the summing nodes. While Ch samples the input, switches short the two summing nodes
+and the two outputs, so the first hold starts from the same state whatever the previous
+conversion left there. In the second phase Cf closes the loop, Cs switches to VREFP or VREFN by the
 decision, and Ch samples the new residue, V(L+1) = β·V(L) − (β − 1)·(2·b(L) − 1)·Vref. The
 logic weighs the 16 raw bits with the column of its radix table nearest the estimated radix and
 rounds to 12 bits.
@@ -115,63 +117,69 @@ the logic testbench alone, and `make picture` redraws doc/img/core_layout.png.
 
 Converter and core figures are simulated with the extracted core (capacitance only) and the
 bias and phase generators as schematics; nothing comes from the model, which is not built yet.
-Rows marked ² come from `signoff sim` and `signoff run` runs on 2026-12-21 with the circuit and
-layout of commit 3e71c5e (the lean OTA mirrors and the symmetric core layout), one bench at one
-corner, before the CI run of that circuit. Rows marked ¹ come from the CI run of commit ba1d613
-on a clean clone, before those changes: the comparator, switch and bias benches do not use the
-OTA, while the loop figures at ss and ff and the standby figures are of the OTA before its
-mirrors were redrawn. signoff/pending lists every row that is not met. The locked limits are in
-signoff/bohrix.limits.toml and signoff/bohrix_core.limits.toml.
+Every row comes from `signoff run signoff/bohrix.toml` and `signoff run signoff/bohrix_core.toml`
+on commit 5aeba46 (2026-12-21, the core with its summing-node and output reset), run in the
+work tree before the CI run of the final commit. signoff/pending lists every row that is not
+met. The locked limits are in signoff/bohrix.limits.toml and signoff/bohrix_core.limits.toml.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| DC error against the endpoint line (convert.dc_error_lsb) ² | ≤ 3 LSB | 0.47 | 1.76 | 1.24 | met |
-| same, two mismatch samples at tt ² | ≤ 3 LSB | 0.40, 1.40 | | | met |
-| radix estimate (convert.radix) ² | 1.84 to 1.96 | 1.8965 | 1.8963 | 1.8951 | met |
-| radix against the measured residue gain (convert.radix_error_pct) ² | ±0.1 % | 0.060 (samples 0.143, 0.155) | 0.276 | −0.003 | unmet at ss and on the samples, in signoff/pending |
-| wake 1 µs and 0.5 µs after PD release ² | ±2 LSB | 0, 0 | −1, −1 | 0, 1 | met |
-| analog active power (convert.power_mw) ² | ≤ 1.0 mW at tt | 0.502 | 0.399 | 0.621 | met |
-| untrimmed offset and gain error, reported ² | | −2.0 LSB, −0.18 % | −2.0 LSB, −0.18 % | −2.0 LSB, −0.28 % | |
-| core residue gain (residue.gain, locked core row) ² | 1.84 to 1.96 | 1.8960 | 1.8925 | 1.8941 | met |
-| residue bend (residue.bend_mv, project row) ² | ≤ 0.6 mV | 0.60 | 0.53 | 0.64 | unmet at tt and ff, in signoff/pending |
-| bit-0 against bit-1 chord (residue.chord_mismatch_pct, project row) ² | ±0.1 % | −0.021 | 0.030 | 0.022 | met |
-| first decisions of the wrong sign (residue.wrong_decisions, project row) ² | 0 | 0 | 0 | 0 | met |
-| OTA loop phase margin (loop.phase_margin_deg) ² at tt, ¹ at ss and ff | ≥ 60° | 84.3 | 90.5 | 81.3 | met |
-| CMFB loop phase margin (loop.cm_phase_margin_deg) ² at tt, ¹ at ss and ff | ≥ 45° | 89.4 | 89.6 | 89.4 | met |
-| VCMI buffer phase margin (loop.vcmi_phase_margin_deg) ² at tt, ¹ at ss and ff | ≥ 45° | 90.0 | 90.1 | 90.0 | met |
-| power-down current (standby.pd_current_ua) ¹ | ≤ 5 µA | 0.95 | 0.85 | 1.27 | met |
-| comparator offset, 30 samples at tt (comparator.offset_mv) ¹ | ±15 mV at 3σ | −5.9 to +5.8 | | | met |
-| comparator decision at 1 mV (comparator.decision_ns, project row) ¹ | ≤ 5 ns | 1.23 | 2.01 | 0.89 | met |
-| bias reference loop phase margin (startup.bias_phase_margin_deg) ¹ | ≥ 45° | 72.5 | 74.9 | 71.3 | met |
-| bias start-up (startup.start_us) ¹ | ≤ 1 µs | 0.31 | 0.42 | 0.26 | met |
-| sampling switch on-resistance (tgate.ron_max_ohm, project row) ¹ | ≤ 2 kΩ | 593 | 1762 | 293 | met |
-| core area (bohrix_core.area_um2) ² | | 84,853 µm² (519 × 163 µm) | | | |
+| DC error against the endpoint line (convert.dc_error_lsb) | ≤ 3 LSB | 0.80 | 0.96 | 0.55 | met |
+| same, two mismatch samples at tt | ≤ 3 LSB | 0.33, 0.34 | | | met |
+| radix estimate (convert.radix) | 1.84 to 1.96 | 1.8970 | 1.8960 | 1.8960 | met |
+| radix against the measured residue gain (convert.radix_error_pct) | ±0.1 % | 0.076 (samples 0.103, 0.095) | 0.230 | 0.089 | unmet at ss and on sample 1, in signoff/pending |
+| wake 1 µs and 0.5 µs after PD release | ±2 LSB | −1, 0 | 0, 0 | 0, 0 | met |
+| analog active power (convert.power_mw) | ≤ 1.0 mW at tt | 0.503 | 0.400 | 0.622 | met |
+| untrimmed offset and gain error, reported | | −1.5 LSB, −0.15 % | −1.0 LSB, −0.12 % | −1.5 LSB, −0.26 % | |
+| core residue gain (residue.gain, locked core row) | 1.84 to 1.96 | 1.8954 | 1.8927 | 1.8940 | met |
+| residue bend (residue.bend_mv, project row) | ≤ 0.6 mV | 0.084 | 0.365 | 0.117 | met |
+| bit-0 against bit-1 chord (residue.chord_mismatch_pct, project row) | ±0.1 % | −0.008 | −0.010 | −0.011 | met |
+| first decisions of the wrong sign (residue.wrong_decisions, project row) | 0 | 0 | 0 | 0 | met |
+| OTA loop phase margin (loop.phase_margin_deg) | ≥ 60° | 84.3 | 90.9 | 81.4 | met |
+| CMFB loop phase margin (loop.cm_phase_margin_deg) | ≥ 45° | 89.4 | 90.3 | 89.9 | met |
+| VCMI buffer phase margin (loop.vcmi_phase_margin_deg) | ≥ 45° | 90.0 | 90.1 | 90.0 | met |
+| power-down current (standby.pd_current_ua) | ≤ 5 µA | 0.95 | 0.85 | 1.27 | met |
+| comparator offset, 30 samples at tt (comparator.offset_mv) | ±15 mV at 3σ | −5.9 to +5.8 | | | met |
+| comparator decision at 1 mV (comparator.decision_ns, project row) | ≤ 5 ns | 1.23 | 2.01 | 0.89 | met |
+| bias reference loop phase margin (startup.bias_phase_margin_deg) | ≥ 45° | 72.5 | 74.9 | 71.3 | met |
+| bias start-up (startup.start_us) | ≤ 1 µs | 0.31 | 0.42 | 0.26 | met |
+| sampling switch on-resistance (tgate.ron_max_ohm, project row) | ≤ 2 kΩ | 593 | 1762 | 293 | met |
+| core area (bohrix_core.area_um2) | | 87,111 µm² (536 × 163 µm) | | | |
 
-The loop, standby, start-up and residue benches with the lean OTA and the symmetric layout
-also ran at the nine crossed corners (`make crossed`, doc/results/crossed.md): OTA margin 81.4°
-at least, CMFB 88.7°, VCMI 89.6°, bias loop 66.3°, start-up 0.68 µs at most, standby 1.27 µA
-at most, core gain 1.8815 to 1.8967 and no wrong decision; the residue bend is 0.42 to 1.59 mV
-(worst at ff with high passives, 0.91 mV at sf). The convert bench at ss, 1.62 V and 105 °C
-gives 1.35 LSB of DC error and a radix error of 0.194 %. The switch and comparator benches at
+`signoff run signoff/bohrix_core.toml` on commit 5aeba46 ends SIGNOFF PASS (DRC, LVS, the
+residue rows at every corner and the layout fault); the converter's configuration ends
+SIGNOFF OPEN through the rows in signoff/pending.
+
+The loop, standby and start-up benches with the lean OTA ran at the nine crossed corners on
+commit 3e71c5e, before the reset (`make crossed`, doc/results/crossed.md): OTA margin 81.4° at
+least, CMFB 88.7°, VCMI 89.6°, bias loop 66.3°, start-up 0.68 µs at most, standby 1.27 µA at
+most. The residue bench ran there again on commit 5aeba46: core gain 1.8797 to 1.8968, no
+wrong decision, and a bend of 0.04 to 0.44 mV at eight crossings but 1.22 mV at ff with high
+passives, 1.98 V and 105 °C, where the first residue bows from the chord of its held values as
+if the OTA's gain fell at the ends of its swing; that miss stands in signoff/pending. The
+convert bench at ss, 1.62 V and 105 °C gave 1.35 LSB of DC error and a radix error of 0.194 %
+on commit 3e71c5e and has not been rerun with the reset. The switch and comparator benches at
 the crossings are from the run before the lean OTA, which they do not use. Earlier, the
 start-up bench at ss, 1.62 V and 105 °C found the bias reference latched in a high-current
-state, mended with R3 at 120 kΩ (doc/failures.md). signoff labels the converter and core
-rows "on the schematic" because the bias and phase generators in their benches stay
-schematics; the core in them is the extracted netlist.
+state, mended with R3 at 120 kΩ (doc/failures.md). signoff labels the converter and core rows
+"on the schematic" because the bias and phase generators in their benches stay schematics;
+the core in them is the extracted netlist.
 
-Before the lean OTA and the symmetric layout, the CI run of commit ba1d613 gave a DC error of
-1.89, 1.46 and 1.40 LSB at tt, ss and ff (2.00 and 2.37 on the samples), radix errors of
-0.188, 0.250 and 0.110 % (0.177 and 0.178 % on the samples) and a residue bend of 0.93, 0.95
-and 0.96 mV. On the schematic core the residue bench gives a bend of 0.15, 0.19 and 0.33 mV.
-What the extraction adds to the summing nodes, and what was changed, is in doc/failures.md.
-The redundancy split (OTA and comparator offsets at every corner) is in
+Before the reset, the `signoff sim` and `signoff run` runs of commit 3e71c5e gave a DC error of 0.47, 1.76 and 1.24
+LSB at tt, ss and ff (0.40 and 1.40 on the samples), radix errors of 0.060, 0.276 and −0.003 %
+(0.143 and 0.155 % on the samples) and a residue bend of 0.60, 0.53 and 0.64 mV; the CI run
+of commit ba1d613, before the lean OTA and the symmetric layout, gave a bend of 0.93, 0.95 and
+0.96 mV. On the schematic core the residue bench gave a bend of 0.15, 0.19 and 0.33 mV before
+the reset, and 0.07 mV at tt with it (a scratch run). What the extraction added to the
+summing nodes, what was changed, and why the radix row still misses at ss are in
+doc/failures.md. The redundancy split (OTA and comparator offsets at every corner) is in
 doc/design_review.rst. The logic rows (testbench, reset, back-to-back STARTs, PD abort) print
 0 failures. SNDR, INL, the solver example, the model's radix and the logic's OpenROAD flow
 have no figure yet, because the model and the flow are not built.
 
 The plots doc/img/residue.png and doc/img/wake.png were drawn by `scripts/plots.gp` from a
 convert run of the first converter on 2026-12-20 (schematic, before the comparator's switches),
-and doc/img/core_layout.png by scripts/core_layout_png.py from the GDS of commit 3e71c5e.
+and doc/img/core_layout.png by scripts/core_layout_png.py from the GDS of commit 5aeba46.
 
 ## Run time
 

@@ -186,9 +186,6 @@ Each entry is a failure met while building bohrix, with its cause and the fix.
   the held capacitor at ss) and open two gate delays after φ1 falls. At that point Cs, Cf and
   the summing nodes are already isolated, so the larger switch's charge injection lands where
   nothing is kept. CMPCLK waits two more gate delays.
-
-## Open
-
 - **Residue scatter on the extracted core.** The residue bench on the extracted core gave
   0.93 mV at tt, 0.95 mV at ss and 0.96 mV at ff against the core's 0.6 mV row in the CI run of
   commit ba1d613; the schematic gives 0.15, 0.19 and 0.33 mV. Most of it is in the held value,
@@ -216,6 +213,43 @@ Each entry is a failure met while building bohrix, with its cause and the fix.
   of the summing nodes' small couplings deleted (Ch and Cs/Cf plates, outputs, VCM and CMC,
   clocks and decision lines), so what is left is spread over many couplings and over the
   summing node's 100 fF of wiring, which keeps more of the last residue's summing-node voltage
-  (the OTA's 68 dB leaves 0.2 mV there at full scale). The next attempt is the placement: Cs,
-  Cf and Ch beside the input pair with each OTA half on its own side, so that the summing-node
-  track shrinks from about 230 µm to a few tens.
+  (the OTA's 68 dB leaves 0.2 mV there at full scale). The next attempt planned then was the
+  placement: Cs, Cf and Ch beside the input pair with each OTA half on its own side, so that
+  the summing-node track would shrink from about 230 µm to a few tens.
+  Third attempt, before moving any device: a fit of the held value against the inputs that
+  came before it (tt, ss and ff residue runs above) left 0.06 mV rms once the previous
+  conversion's last output was a term (0.38 mV per volt at tt, 0.30 at ss, 0.46 at ff), and
+  nothing else explained as much. The summing nodes and the outputs keep charge from that
+  output through the sample cycle, and the first hold is the only one whose previous output is
+  not the value it holds; in every later step the same term scales the held value and joins
+  the radix. In a scratch copy of the extracted netlist, ideal switches that short sump to
+  sumn and outp to outn while SIN is high brought the bend at tt from 0.60 to 0.09 mV, while
+  deleting the summing nodes' couplings to the fold nodes (0.46 mV) or every coupling of the
+  outputs (0.31 mV) did not. The core now has those shorts as switches on SIN and on SCM (so
+  calibration's samples get them too), beside the input pair on either side of the axis. With
+  standard NMOS devices the output short hardly conducted at ss (0.9 V from a 1.62 V gate) and
+  the bend there stayed at 0.46 mV; the output short is lvt.
+  `signoff run signoff/bohrix_core.toml` on commit 5aeba46 now gives a bend of 0.084, 0.365 and
+  0.117 mV at tt, ss and ff (SIGNOFF PASS). What is left at ss is part amplify (the first
+  residue bends 0.27 mV from the chord of the held values) and part the same memory at 0.18 mV
+  per volt.
+
+## Open
+
+- **Radix estimate above the first residues' chord.** radix_accuracy holds the radix estimate
+  within 0.1 % of the chord of the +0.02 V and +0.55 V first residues. First attempt (the CI
+  run of commit ba1d613): 0.188, 0.250 and 0.110 % at tt, ss and ff, 0.177 and 0.178 % on the
+  mismatch samples. Second attempt, the lean OTA and the symmetric layout: 0.060, 0.276 and
+  −0.003 %, samples 0.143 and 0.155 % (`signoff sim` runs of commit 3e71c5e). Third attempt,
+  the reset above, which removed the held value's scatter: 0.0758, 0.2296 and 0.0888 %,
+  samples 0.1034 and 0.0949 % (`signoff run signoff/bohrix.toml` on commit 5aeba46); the run of
+  commit 4d62a6a, with standard devices in the output reset, gave 0.073 and 0.076 % on samples
+  whose offsets came out at +15.5 and +2.5 LSB instead of −20.5 and −22.5. The estimate is the
+  same table column at ss and ff (1.8960) while the chord falls to 1.8917 at ss. A residue run
+  at ss with its waveform written out (outside CI) shows why: the amplify phase settles with a
+  time constant of about 17 ns after slewing, and the output still moves 2.3 mV in the 19 ns
+  between the bench's read, 15 ns before the clock edge, and P2 falling. That error is in
+  proportion to the step from the held value, so by hand the chord read there is about 0.2 %
+  below the gain of the residue that Ch captures, which the later steps and the estimate use.
+  Next: more OTA current at ss, where the power row leaves room (0.503 mW against 1.0 mW at
+  tt), or the chord read where Ch captures the residue.

@@ -100,21 +100,21 @@ Not a sign-off. Schematic of bohrix_bias, bohrix_phases; runs in build/signoff/c
 
 ## residue
 
-`signoff sim crossed/bohrix_crossed.toml residue -j 2 --samples 0` ran for 75 minutes and exited with status 1.
+`signoff sim crossed/bohrix_crossed.toml residue -j 2 --samples 0` ran for 70 minutes and exited with status 1.
 
 ```
-residue ss_1v62_105c: pinp=0.625..1.175, pinn=0.62499..1.175, vsp=0.625..1.175, vsn=0.62499..1.175, vhp=0.60861..1.1639, vhn=0.61449..1.1581, vrp=0.64763..1.1528, vrn=0.64799..1.1555, vcomp=5.4091e-08..1.62, vsupply=1.62, gain=1.8914, gain_bit0=1.891, chord_mismatch_pct=-0.0194, bend_mv=0.688, bend_signed_mv=0.688, hold_gain=0.99907, wrong_decisions=0
-residue ff_1v62_105c: pinp=0.62511..1.1751, pinn=0.62509..1.1751, vsp=0.62513..1.1751, vsn=0.6251..1.1752, vhp=0.6394..1.1968, vhn=0.64731..1.1889, vrp=0.68244..1.1869, vrn=0.67872..1.1889, vcomp=6.0738e-08..1.62, vsupply=1.62, gain=1.887, gain_bit0=1.8868, chord_mismatch_pct=-0.0126, bend_mv=0.7341, bend_signed_mv=-0.7341, hold_gain=0.99895, wrong_decisions=0
-residue ff_1v98_m40c: pinp=0.62511..1.1751, pinn=0.6251..1.1751, vsp=0.62511..1.1751, vsn=0.6251..1.1751, vhp=0.65529..1.2098, vhn=0.66011..1.205, vrp=0.68774..1.1936, vrn=0.68745..1.1949, vcomp=1.2423e-08..1.98, vsupply=1.98, gain=1.8967, gain_bit0=1.8965, chord_mismatch_pct=-0.0092, bend_mv=0.597, bend_signed_mv=-0.597, hold_gain=0.99942, wrong_decisions=0
-residue ss_low_rc: pinp=0.6249..1.1749, pinn=0.62489..1.1749, vsp=0.62488..1.1748, vsn=0.62487..1.1748, vhp=0.56624..1.1196, vhn=0.56998..1.1158, vrp=0.60504..1.1104, vrn=0.60668..1.1128, vcomp=-1.2791e-07..1.62, vsupply=1.62, gain=1.8965, gain_bit0=1.8969, chord_mismatch_pct=0.019, bend_mv=0.4265, bend_signed_mv=-0.4265, hold_gain=0.99932, wrong_decisions=0
-residue ff_high_rc: pinp=0.62525..1.1752, pinn=0.62523..1.1753, vsp=0.62528..1.1753, vsn=0.62525..1.1753, vhp=0.68687..1.2455, vhn=0.69586..1.2365, vrp=0.7221..1.2257, vrn=0.71489..1.2281, vcomp=5.8341e-08..1.98, vsupply=1.98, gain=1.8815, gain_bit0=1.8807, chord_mismatch_pct=-0.0434, bend_mv=1.5897, bend_signed_mv=-1.5897, hold_gain=0.99919, wrong_decisions=0
-residue tt_high_rc: pinp=0.62509..1.1751, pinn=0.62508..1.1751, vsp=0.6251..1.1751, vsn=0.62508..1.1751, vhp=0.63874..1.1936, vhn=0.64387..1.1884, vrp=0.67313..1.1773, vrn=0.671..1.1791, vcomp=2.3031e-08..1.8, vsupply=1.8, gain=1.8923, gain_bit0=1.8918, chord_mismatch_pct=-0.0289, bend_mv=0.6794, bend_signed_mv=-0.6794, hold_gain=0.99937, wrong_decisions=0
-residue tt_low_rc: pinp=0.62504..1.175, pinn=0.62503..1.175, vsp=0.62504..1.175, vsn=0.62504..1.1751, vhp=0.62784..1.183, vhn=0.63342..1.1774, vrp=0.6656..1.1723, vrn=0.66652..1.174, vcomp=3.5331e-08..1.8, vsupply=1.8, gain=1.896, gain_bit0=1.8964, chord_mismatch_pct=0.0186, bend_mv=0.4209, bend_signed_mv=-0.4209, hold_gain=0.99928, wrong_decisions=0
-residue sf: pinp=0.62505..1.175, pinn=0.62504..1.1751, vsp=0.62506..1.1751, vsn=0.62504..1.1751, vhp=0.63004..1.1849, vhn=0.63522..1.1797, vrp=0.66507..1.17, vrn=0.66339..1.1719, vcomp=3.5148e-08..1.8, vsupply=1.8, gain=1.8943, gain_bit0=1.8954, chord_mismatch_pct=0.0585, bend_mv=0.9069, bend_signed_mv=-0.9069, hold_gain=0.99941, wrong_decisions=0
-residue fs: pinp=0.62508..1.1751, pinn=0.62508..1.1751, vsp=0.62509..1.1751, vsn=0.62508..1.1751, vhp=0.63932..1.194, vhn=0.64439..1.189, vrp=0.67687..1.1824, vrn=0.67646..1.1839, vcomp=3.0277e-08..1.8, vsupply=1.8, gain=1.8948, gain_bit0=1.8957, chord_mismatch_pct=0.0471, bend_mv=0.5392, bend_signed_mv=-0.5392, hold_gain=0.9993, wrong_decisions=0
-row core_residue_gain, met on the schematic: 1.881467 (at least 1.84, at most 1.96) at ff_high_rc; 9 values from 1.8815 to 1.8967
-row residue_bend, missed on the schematic: 1.5897 (at most 0.6) at ff_high_rc; 9 values from 0.4209 to 1.5897, 5 outside
-row residue_chords, met on the schematic: 0.0585 (at least -0.1, at most 0.1) at sf; 9 values from -0.0434 to 0.0585
+residue ss_1v62_105c: pinp=0.625..1.175, pinn=0.62499..1.175, vsp=0.625..1.175, vsn=0.62498..1.175, vhp=0.60886..1.1637, vhn=0.61392..1.1582, vrp=0.64785..1.1513, vrn=0.64678..1.1545, vcomp=5.6879e-08..1.62, vsupply=1.62, gain=1.8908, gain_bit0=1.8905, chord_mismatch_pct=-0.0153, bend_mv=0.2642, bend_signed_mv=0.2642, hold_gain=0.9992, wrong_decisions=0
+residue ff_1v62_105c: pinp=0.62511..1.1751, pinn=0.62509..1.1751, vsp=0.62512..1.1751, vsn=0.6251..1.1752, vhp=0.63947..1.1962, vhn=0.64646..1.1887, vrp=0.68278..1.1855, vrn=0.67752..1.1883, vcomp=3.31e-08..1.62, vsupply=1.62, gain=1.886, gain_bit0=1.8851, chord_mismatch_pct=-0.0481, bend_mv=0.4228, bend_signed_mv=-0.4228, hold_gain=0.99901, wrong_decisions=0
+residue ff_1v98_m40c: pinp=0.6251..1.1751, pinn=0.62509..1.1751, vsp=0.62511..1.1751, vsn=0.6251..1.1751, vhp=0.65563..1.2095, vhn=0.65942..1.2048, vrp=0.6863..1.1918, vrn=0.68609..1.1933, vcomp=1.6489e-08..1.98, vsupply=1.98, gain=1.8963, gain_bit0=1.8962, chord_mismatch_pct=-0.0077, bend_mv=0.1322, bend_signed_mv=-0.1322, hold_gain=0.9993, wrong_decisions=0
+residue ss_low_rc: pinp=0.6249..1.1749, pinn=0.62489..1.1749, vsp=0.62489..1.1748, vsn=0.62487..1.1748, vhp=0.56673..1.1195, vhn=0.56965..1.1163, vrp=0.60495..1.1097, vrn=0.60521..1.1113, vcomp=-1.4455e-07..1.62, vsupply=1.62, gain=1.8968, gain_bit0=1.8974, chord_mismatch_pct=0.0337, bend_mv=0.3036, bend_signed_mv=-0.3036, hold_gain=0.99957, wrong_decisions=0
+residue ff_high_rc: pinp=0.62525..1.1752, pinn=0.62522..1.1752, vsp=0.62528..1.1753, vsn=0.62525..1.1753, vhp=0.68661..1.2445, vhn=0.69458..1.2358, vrp=0.72246..1.2244, vrn=0.71382..1.2276, vcomp=5.7186e-08..1.98, vsupply=1.98, gain=1.8797, gain_bit0=1.8779, chord_mismatch_pct=-0.0979, bend_mv=1.2176, bend_signed_mv=-1.2176, hold_gain=0.9991, wrong_decisions=0
+residue tt_high_rc: pinp=0.62508..1.1751, pinn=0.62507..1.1751, vsp=0.62509..1.1751, vsn=0.62508..1.1751, vhp=0.63888..1.1931, vhn=0.64314..1.1883, vrp=0.67224..1.1759, vrn=0.66988..1.1782, vcomp=6.3974e-09..1.8, vsupply=1.8, gain=1.8913, gain_bit0=1.8908, chord_mismatch_pct=-0.0285, bend_mv=0.4394, bend_signed_mv=-0.4394, hold_gain=0.99939, wrong_decisions=0
+residue tt_low_rc: pinp=0.62504..1.175, pinn=0.62503..1.175, vsp=0.62504..1.175, vsn=0.62503..1.1751, vhp=0.62824..1.1829, vhn=0.63285..1.1775, vrp=0.66634..1.1704, vrn=0.66493..1.1723, vcomp=3.37e-08..1.8, vsupply=1.8, gain=1.8963, gain_bit0=1.8963, chord_mismatch_pct=-0.0002, bend_mv=0.0476, bend_signed_mv=-0.0476, hold_gain=0.99934, wrong_decisions=0
+residue sf: pinp=0.62505..1.175, pinn=0.62504..1.175, vsp=0.62505..1.1751, vsn=0.62504..1.1751, vhp=0.63009..1.1845, vhn=0.63452..1.1794, vrp=0.66416..1.1685, vrn=0.66215..1.1705, vcomp=2.3325e-08..1.8, vsupply=1.8, gain=1.8951, gain_bit0=1.8949, chord_mismatch_pct=-0.0089, bend_mv=0.23, bend_signed_mv=-0.23, hold_gain=0.99935, wrong_decisions=0
+residue fs: pinp=0.62508..1.1751, pinn=0.62507..1.1751, vsp=0.62509..1.1751, vsn=0.62508..1.1751, vhp=0.63956..1.1938, vhn=0.64374..1.1889, vrp=0.67618..1.1807, vrn=0.67509..1.1825, vcomp=2.4679e-08..1.8, vsupply=1.8, gain=1.8955, gain_bit0=1.8954, chord_mismatch_pct=-0.0071, bend_mv=0.0415, bend_signed_mv=0.0415, hold_gain=0.99938, wrong_decisions=0
+row core_residue_gain, met on the schematic: 1.879697 (at least 1.84, at most 1.96) at ff_high_rc; 9 values from 1.8797 to 1.8968
+row residue_bend, missed on the schematic: 1.2176 (at most 0.6) at ff_high_rc; 9 values from 0.0415 to 1.2176, 1 outside
+row residue_chords, met on the schematic: -0.0979 (at least -0.1, at most 0.1) at ff_high_rc; 9 values from -0.0979 to 0.0337
 row residue_decisions, met on the schematic: 0 (at most 0) at ss_1v62_105c; 9 values from 0 to 0
 Not a sign-off. Schematic of bohrix_bias, bohrix_phases; runs in build/signoff/crossed/residue/spec
 child process exited abnormally
