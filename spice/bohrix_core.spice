@@ -34,8 +34,8 @@ xs4n ctn P1E VCMI AVSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 
 * reset while Ch samples the input (SIN, or SCM in calibration): the summing nodes and the
 * outputs are shorted, so the first hold starts from the same charge on the summing nodes
-* whatever the previous conversion left there (4e-4 of its last output at tt, fitted to the
-* extracted residue bench)
+* whatever the previous conversion left there (without it the held input kept 4e-4 of the
+* residue held in the sample cycle at tt, a fit to the extracted residue bench)
 * W=1: 9 ns with both summing nodes' 1.1 pF at ss, -40 C (hand estimate); junctions 1 fF a side
 xrsi sump SIN sumn AVSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xrsc sumn SCM sump AVSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1

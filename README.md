@@ -165,9 +165,10 @@ state, mended with R3 at 120 kΩ (doc/failures.md). signoff labels the converter
 "on the schematic" because the bias and phase generators in their benches stay schematics;
 the core in them is the extracted netlist.
 
-Before the reset, the `signoff sim` and `signoff run` runs of commit 3e71c5e gave a DC error of 0.47, 1.76 and 1.24
-LSB at tt, ss and ff (0.40 and 1.40 on the samples), radix errors of 0.060, 0.276 and −0.003 %
-(0.143 and 0.155 % on the samples) and a residue bend of 0.60, 0.53 and 0.64 mV; the CI run
+Before the reset, the `signoff sim` and `signoff run` runs of commit 3e71c5e gave a DC error
+of 0.47, 1.76 and 1.24 LSB at tt, ss and ff (0.40 and 1.40 on the samples), radix errors of
+0.060, 0.276 and −0.003 % (0.143 and 0.155 % on the samples) and a residue bend of 0.60, 0.53
+and 0.64 mV; the CI run
 of commit ba1d613, before the lean OTA and the symmetric layout, gave a bend of 0.93, 0.95 and
 0.96 mV. On the schematic core the residue bench gave a bend of 0.15, 0.19 and 0.33 mV before
 the reset, and 0.07 mV at tt with it (a scratch run). What the extraction added to the

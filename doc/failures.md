@@ -186,53 +186,51 @@ Each entry is a failure met while building bohrix, with its cause and the fix.
   the held capacitor at ss) and open two gate delays after φ1 falls. At that point Cs, Cf and
   the summing nodes are already isolated, so the larger switch's charge injection lands where
   nothing is kept. CMPCLK waits two more gate delays.
-- **Residue scatter on the extracted core.** The residue bench on the extracted core gave
-  0.93 mV at tt, 0.95 mV at ss and 0.96 mV at ff against the core's 0.6 mV row in the CI run of
+- **Residue scatter on the extracted core.** The residue bench on the extracted core gave 0.93
+  mV at tt, 0.95 mV at ss and 0.96 mV at ff against the core's 0.6 mV row in the CI run of
   commit ba1d613; the schematic gives 0.15, 0.19 and 0.33 mV. Most of it is in the held value,
-  which scattered by up to 0.4 mV about its line, partly with the conversion before it.
-  In scratch copies of the extracted netlist (first layout), an ideal, fast output
-  common-mode control in parallel left the held value as it was, so the common-mode loop's
-  slow recovery is not the cause, and deleting every wiring capacitor on the MDAC's nets
-  brought the held value within 0.1 mV of the schematic's on the two conversions run. The summing nodes' couplings differed
-  between the halves: 9.6 fF more to AVSS on sumn, whose track was longer because the
-  common-centroid pair puts its gates outside sump's, and 0.11 fF more from the
-  reference-select line rn, whose metal4 spine ran over the input pair; a decision line
-  there moves the held value with the last decision (0.16 fF and about 0.18 mV by hand in a
-  later draft).
-  Second attempt: the router now gives each analog pair of the mirrored row mirror-image
-  tracks on one level (or two levels apart where they overlap), puts switched nets below the
-  analog ones and the summing nodes on the top two levels, and keeps switched spines 20 µm
-  clear of the input pair. A draft without the top-level rule let the Cs bottom plates'
-  stubs cross the summing-node tracks (0.37 fF each, with ±0.6 V from the last decision on
-  them) and gave 1.11 mV at tt. The summing nodes' couplings now match within 0.2 fF except
-  VCM (1.2 fF) and the OTA's CMC node (0.3 fF). The residue bench gives 0.60 mV at tt,
-  0.53 mV at ss and 0.64 mV at ff (`signoff run signoff/bohrix_core.toml` on 2026-12-21, with
-  the lean OTA below), still above 0.6 at tt and ff. In scratch copies of this layout at tt,
-  the residue's largest distance from a straight line through the sampled inputs is 0.43 mV
-  as extracted, 0.18 mV without any wiring capacitor, and 0.36 to 0.42 mV with any one group
-  of the summing nodes' small couplings deleted (Ch and Cs/Cf plates, outputs, VCM and CMC,
-  clocks and decision lines), so what is left is spread over many couplings and over the
-  summing node's 100 fF of wiring, which keeps more of the last residue's summing-node voltage
-  (the OTA's 68 dB leaves 0.2 mV there at full scale). The next attempt planned then was the
-  placement: Cs, Cf and Ch beside the input pair with each OTA half on its own side, so that
-  the summing-node track would shrink from about 230 µm to a few tens.
-  Third attempt, before moving any device: a fit of the held value against the inputs that
-  came before it (tt, ss and ff residue runs above) left 0.06 mV rms once the previous
-  conversion's last output was a term (0.38 mV per volt at tt, 0.30 at ss, 0.46 at ff), and
-  nothing else explained as much. The summing nodes and the outputs keep charge from that
-  output through the sample cycle, and the first hold is the only one whose previous output is
-  not the value it holds; in every later step the same term scales the held value and joins
-  the radix. In a scratch copy of the extracted netlist, ideal switches that short sump to
-  sumn and outp to outn while SIN is high brought the bend at tt from 0.60 to 0.09 mV, while
-  deleting the summing nodes' couplings to the fold nodes (0.46 mV) or every coupling of the
-  outputs (0.31 mV) did not. The core now has those shorts as switches on SIN and on SCM (so
-  calibration's samples get them too), beside the input pair on either side of the axis. With
-  standard NMOS devices the output short hardly conducted at ss (0.9 V from a 1.62 V gate) and
-  the bend there stayed at 0.46 mV; the output short is lvt.
-  `signoff run signoff/bohrix_core.toml` on commit 5aeba46 now gives a bend of 0.084, 0.365 and
-  0.117 mV at tt, ss and ff (SIGNOFF PASS). What is left at ss is part amplify (the first
-  residue bends 0.27 mV from the chord of the held values) and part the same memory at 0.18 mV
-  per volt.
+  which scattered by up to 0.4 mV about its line, partly with the conversion before it. In
+  scratch copies of the extracted netlist (first layout), an ideal, fast output common-mode
+  control in parallel left the held value as it was, so the common-mode loop's slow recovery is
+  not the cause, and deleting every wiring capacitor on the MDAC's nets brought the held value
+  within 0.1 mV of the schematic's on the two conversions run. The summing nodes' couplings
+  differed between the halves: 9.6 fF more to AVSS on sumn, whose track was longer because the
+  common-centroid pair puts its gates outside sump's, and 0.11 fF more from the reference-select
+  line rn, whose metal4 spine ran over the input pair; a decision line there moves the held
+  value with the last decision (0.16 fF and about 0.18 mV by hand in a later draft). Second
+  attempt: the router now gives each analog pair of the mirrored row mirror-image tracks on one
+  level (or two levels apart where they overlap), puts switched nets below the analog ones and
+  the summing nodes on the top two levels, and keeps switched spines 20 µm clear of the input
+  pair. A draft without the top-level rule let the Cs bottom plates' stubs cross the
+  summing-node tracks (0.37 fF each, with ±0.6 V from the last decision on them) and gave 1.11
+  mV at tt. The summing nodes' couplings now match within 0.2 fF except VCM (1.2 fF) and the
+  OTA's CMC node (0.3 fF). The residue bench gives 0.60 mV at tt, 0.53 mV at ss and 0.64 mV at
+  ff (`signoff run signoff/bohrix_core.toml` on 2026-12-21, with the lean OTA below), still
+  above 0.6 at tt and ff. In scratch copies of this layout at tt, the residue's largest distance
+  from a straight line through the sampled inputs is 0.43 mV as extracted, 0.18 mV without any
+  wiring capacitor, and 0.36 to 0.42 mV with any one group of the summing nodes' small couplings
+  deleted (Ch and Cs/Cf plates, outputs, VCM and CMC, clocks and decision lines), so what is
+  left is spread over many couplings and over the summing node's 100 fF of wiring, which keeps
+  more of the last residue's summing-node voltage (the OTA's 68 dB leaves 0.2 mV there at full
+  scale). The next attempt planned then was the placement: Cs, Cf and Ch beside the input pair
+  with each OTA half on its own side, so that the summing-node track would shrink from about 230
+  µm to a few tens. Third attempt, before moving any device: a fit of the held value against the
+  inputs that came before it (tt, ss and ff residue runs above) left 0.06 to 0.09 mV rms once
+  the previous conversion's second residue, which the OTA holds in the sample cycle, was a term
+  (0.38 mV per volt at tt, 0.30 at ss, 0.46 at ff), and no other single term explained as much.
+  The summing nodes and the outputs keep charge from that cycle into the first hold, and the
+  first hold is the only one whose preceding output is not the value it then holds; in every
+  later step the same term scales the held value and joins the radix. In a scratch copy of the
+  extracted netlist, ideal switches that short sump to sumn and outp to outn while SIN is high
+  brought the bend at tt from 0.60 to 0.09 mV, while deleting the summing nodes' couplings to
+  the fold nodes (0.46 mV) or every coupling of the outputs (0.31 mV) did not. The core now has
+  those shorts as switches on SIN and on SCM (so calibration's samples get them too), beside the
+  input pair on either side of the axis. With standard NMOS devices the output short hardly
+  conducted at ss (0.9 V from a 1.62 V gate) and the bend there stayed at 0.46 mV; the output
+  short is lvt. `signoff run signoff/bohrix_core.toml` on commit 5aeba46 now gives a bend of
+  0.084, 0.365 and 0.117 mV at tt, ss and ff (SIGNOFF PASS). What is left at ss is part amplify
+  (the first residue bends 0.27 mV from the chord of the held values) and part the same memory
+  at 0.18 mV per volt.
 
 ## Open
 
