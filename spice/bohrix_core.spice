@@ -33,14 +33,16 @@ xs4p ctp P1E VCMI AVSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 xs4n ctn P1E VCMI AVSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
 * reset while Ch samples the input (SIN, or SCM in calibration): the summing nodes and the
-* outputs are shorted, so the first hold starts from the same charge on the summing nodes
-* whatever the previous conversion left there (without it the held input kept 4e-4 of the
-* residue held in the sample cycle at tt, a fit to the extracted residue bench)
+* outputs are shorted, so the first hold starts from nearly the same charge whatever the
+* previous conversion left there (without it the held input kept 4e-4 of that conversion's
+* second residue at tt, in a fit to the extracted residue bench; with it about 0.5e-4 at tt
+* and 1.8e-4 at ss remain)
 * W=1: 9 ns with both summing nodes' 1.1 pF at ss, -40 C (hand estimate); junctions 1 fF a side
 xrsi sump SIN sumn AVSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xrsc sumn SCM sump AVSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-* lvt: at 0.9 V from a 1.62 V gate the standard device hardly conducts at ss (0.46 mV of bend
-* left at ss, against 0.36 with lvt); W=2 for a few ns against Cf and the comparator's load
+* lvt: at 0.9 V from a 1.62 V gate the standard device has little overdrive at ss by hand
+* (0.46 mV of bend left at ss, against 0.36 with lvt); W=2 for a few ns against Cf and the
+* comparator's load (hand estimate)
 xroi outp SIN outn AVSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xroc outn SCM outp AVSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 

@@ -41,8 +41,8 @@ flipping Ch around itself while Cs and Cf sample its output. The comparator trac
 outputs through small switches of its own onto two 0.3 pF capacitors. These switches open just
 after the hold phase ends, and the comparator fires behind them, so its kick never reaches the
 OTA or the summing nodes. While Ch samples the input, switches short the two summing nodes
-and the two outputs, so the first hold starts from the same state whatever the previous
-conversion left there. In the second phase Cf closes the loop, Cs switches to VREFP or VREFN by the
+and the two outputs, so the first hold keeps little of what the previous conversion left
+there. In the second phase Cf closes the loop, Cs switches to VREFP or VREFN by the
 decision, and Ch samples the new residue, V(L+1) = β·V(L) − (β − 1)·(2·b(L) − 1)·Vref. The
 logic weighs the 16 raw bits with the column of its radix table nearest the estimated radix and
 rounds to 12 bits.
@@ -119,7 +119,8 @@ Converter and core figures are simulated with the extracted core (capacitance on
 bias and phase generators as schematics; nothing comes from the model, which is not built yet.
 Every row comes from `signoff run signoff/bohrix.toml` and `signoff run signoff/bohrix_core.toml`
 on commit 5aeba46 (2026-12-21, the core with its summing-node and output reset), run in the
-work tree before the CI run of the final commit. signoff/pending lists every row that is not
+work tree; the clean-clone CI run of commit 015201e, with the same circuit, printed the same
+figures. signoff/pending lists every row that is not
 met. The locked limits are in signoff/bohrix.limits.toml and signoff/bohrix_core.limits.toml.
 
 | row | limit | tt | ss | ff | status |
@@ -158,7 +159,9 @@ wrong decision, and a bend of 0.04 to 0.44 mV at eight crossings but 1.22 mV at 
 passives, 1.98 V and 105 °C, where the first residue bows from the chord of its held values as
 if the OTA's gain fell at the ends of its swing; that miss stands in signoff/pending. The
 convert bench at ss, 1.62 V and 105 °C gave 1.35 LSB of DC error and a radix error of 0.194 %
-on commit 3e71c5e and has not been rerun with the reset. The switch and comparator benches at
+on commit 3e71c5e; with the reset, the same bench at ff with high passives gave 1.40 LSB
+and a radix error of 0.448 % (`signoff sim crossed/bohrix_crossed.toml convert --corner
+ff_high_rc`, the circuit of commit 015201e, outside CI and not in doc/results/crossed.md). The switch and comparator benches at
 the crossings are from the run before the lean OTA, which they do not use. Earlier, the
 start-up bench at ss, 1.62 V and 105 °C found the bias reference latched in a high-current
 state, mended with R3 at 120 kΩ (doc/failures.md). signoff labels the converter and core rows

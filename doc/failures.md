@@ -217,16 +217,18 @@ Each entry is a failure met while building bohrix, with its cause and the fix.
   µm to a few tens. Third attempt, before moving any device: a fit of the held value against the
   inputs that came before it (tt, ss and ff residue runs above) left 0.06 to 0.09 mV rms once
   the previous conversion's second residue, which the OTA holds in the sample cycle, was a term
-  (0.38 mV per volt at tt, 0.30 at ss, 0.46 at ff), and no other single term explained as much.
-  The summing nodes and the outputs keep charge from that cycle into the first hold, and the
-  first hold is the only one whose preceding output is not the value it then holds; in every
-  later step the same term scales the held value and joins the radix. In a scratch copy of the
-  extracted netlist, ideal switches that short sump to sumn and outp to outn while SIN is high
-  brought the bend at tt from 0.60 to 0.09 mV, while deleting the summing nodes' couplings to
-  the fold nodes (0.46 mV) or every coupling of the outputs (0.31 mV) did not. The core now has
-  those shorts as switches on SIN and on SCM (so calibration's samples get them too), beside the
-  input pair on either side of the axis. With standard NMOS devices the output short hardly
-  conducted at ss (0.9 V from a 1.62 V gate) and the bend there stayed at 0.46 mV; the output
+  (computed from the recorded first residue as 1.9 V1 ∓ 0.54 V; 0.38 mV per volt at tt, 0.30 at
+  ss, 0.46 at ff), and none of the five other terms tried beside the input (its magnitude and
+  square, the previous input, first residue and decision) explained as much alone. The summing
+  nodes and the outputs keep charge from that cycle into the first hold, and the first hold is
+  the only one whose preceding output is not the value it then holds; in every later step the
+  same term scales the held value and joins the radix. In a scratch copy of the extracted
+  netlist, ideal switches that short sump to sumn and outp to outn while SIN is high brought the
+  bend at tt from 0.60 to 0.09 mV, while deleting the summing nodes' couplings to the fold nodes
+  (0.46 mV) or every coupling of the outputs (0.31 mV) did not. The core now has those shorts as
+  switches on SIN and on SCM (so calibration's samples get them too), beside the input pair on
+  either side of the axis. With standard NMOS devices the output short had, by hand, little
+  overdrive at ss (0.9 V from a 1.62 V gate), and the bend there stayed at 0.46 mV; the output
   short is lvt. `signoff run signoff/bohrix_core.toml` on commit 5aeba46 now gives a bend of
   0.084, 0.365 and 0.117 mV at tt, ss and ff (SIGNOFF PASS). What is left at ss is part amplify
   (the first residue bends 0.27 mV from the chord of the held values) and part the same memory
