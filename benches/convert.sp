@@ -82,8 +82,54 @@ xdut avdd 0 dvdd 0 vinp vinn vrefp vrefn vcm clk rst_n pd start cal
 set num_threads=1
 save xdut.sample done busy calfail dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 raw15 raw14 raw13 raw12 raw11 raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0 radix8 radix7 radix6 radix5 radix4 radix3 radix2 radix1 radix0 vinp vinn
 + xdut.xcore.chbp xdut.xcore.chbn xdut.xcore.outp xdut.xcore.outn
++ xdut.p2e dvdd avdd
 + vavdd#branch vrefp#branch vrefn#branch vvcm#branch
 tran 10n 92.2u
+
+* first residues of the +0.02 V and +0.55 V conversions where Ch captures them, at P2E's fall
+* in the cycle after SAMPLE, over their inputs sampled 15 ns before SAMPLE falls
+let tclk = 1e-6 / 4.25
+let ts1 = 205*tclk + tclk/2 + 10e-9
+let vdig = -9
+let vana = -9
+meas tran vdig find v(dvdd) at=1u
+meas tran vana find v(avdd) at=1u
+let halfd = vdig / 2
+let halfa = vana / 2
+let failed = (vdig lt 1) + (vana lt 1)
+echo "level vin vs v1 tsample tcapture" > convert_chord.txt
+foreach level 3 5
+  let tstart = ts1 + ($level - 1)*17*tclk
+  let tsf = -9
+  let tcap = -9
+  let pinp = -9
+  let pinn = -9
+  let vsp = -9
+  let vsn = -9
+  let vrp = -9
+  let vrn = -9
+  meas tran tsf when v(xdut.sample)=$&halfd fall=1 td=$&tstart
+  let tbefore = tsf - 15e-9
+  let tlate = tsf + tclk/2
+  meas tran tcap when v(xdut.p2e)=$&halfa fall=1 td=$&tlate
+  meas tran pinp find v(vinp) at=$&tbefore
+  meas tran pinn find v(vinn) at=$&tbefore
+  meas tran vsp find v(xdut.xcore.chbp) at=$&tbefore
+  meas tran vsn find v(xdut.xcore.chbn) at=$&tbefore
+  meas tran vrp find v(xdut.xcore.outp) at=$&tcap
+  meas tran vrn find v(xdut.xcore.outn) at=$&tcap
+  if tsf lt tstart | tcap lt tlate | pinp lt -1 | pinn lt -1 | vsp lt -1 | vsn lt -1 | vrp lt -1 | vrn lt -1
+    let failed = failed + 1
+  end
+  let vin = pinp - pinn
+  let vs = vsp - vsn
+  let v1 = vrp - vrn
+  echo "$level $&vin $&vs $&v1 $&tsf $&tcap" >> convert_chord.txt
+end
+if failed gt 0
+  echo "convert bench: $&failed chord readings failed"
+  echo "broken" >> convert_chord.txt
+end
 
 * supply and reference currents over the five conversions, ts1 to ts5 + 20 cycles
 meas tran i_avdd avg vavdd#branch from=48.36u to=69.07u
@@ -96,14 +142,12 @@ let v_vrefn = @vrefn[dc]
 let v_vcm = @vvcm[dc]
 print v_avdd i_avdd v_vrefp i_vrefp v_vrefn i_vrefn v_vcm i_vcm > convert_power.txt
 
-* pins and residues on the 10 ns grid
+* pins on the 10 ns grid
 let vin = v(vinp) - v(vinn)
-let vsd = v(xdut.xcore.chbp) - v(xdut.xcore.chbn)
-let vod = v(xdut.xcore.outp) - v(xdut.xcore.outn)
-linearize xdut.sample done busy calfail dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 raw15 raw14 raw13 raw12 raw11 raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0 radix8 radix7 radix6 radix5 radix4 radix3 radix2 radix1 radix0 vin vsd vod
+linearize xdut.sample done busy calfail dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 raw15 raw14 raw13 raw12 raw11 raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0 radix8 radix7 radix6 radix5 radix4 radix3 radix2 radix1 radix0 vin
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata convert.dat xdut.sample done busy calfail dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 raw15 raw14 raw13 raw12 raw11 raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0 radix8 radix7 radix6 radix5 radix4 radix3 radix2 radix1 radix0 vin vsd vod
+wrdata convert.dat xdut.sample done busy calfail dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 raw15 raw14 raw13 raw12 raw11 raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0 radix8 radix7 radix6 radix5 radix4 radix3 radix2 radix1 radix0 vin
 .endc
 .end

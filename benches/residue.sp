@@ -144,7 +144,7 @@ cwp2b p2b 0 50f
 .include $ROOT/build/xschem/bohrix_bias.spice
 .include $ROOT/build/xschem/bohrix_phases.spice
 
-.save v(vinp) v(vinn) v(xcore.chbp) v(xcore.chbn) v(xcore.outp) v(xcore.outn) v(comp) v(avdd)
+.save v(vinp) v(vinn) v(xcore.chbp) v(xcore.chbn) v(xcore.outp) v(xcore.outn) v(comp) v(avdd) v(p2e)
 
 .control
 set num_threads=1
@@ -152,46 +152,57 @@ set num_threads=1
 option reltol=1e-5
 tran 0.5n 11.4u
 
-* per input: sampled input at the end of cycle 0, held value at the end of phase 1 and
-* first residue at the end of phase 2 of cycle 1, the decision read with the residue
+* per input: sampled input at the end of cycle 0, held value at the end of phase 1 of cycle 1,
+* and the first residue where Ch captures it, at P2E's fall after cycle 1 (the step gain that
+* calibration sees); the residue 15 ns earlier shows how far the amplify phase still moves
 let tclk = 1e-6 / 4.25
 let failed = 0
-echo "vin vs vhold v1 comp fbit vdd" > residue.txt
+echo "vin vs vhold v1 v1early comp fbit vdd" > residue.txt
 let i = 0
 while i lt 12
   let tcycle = (13 + 3*i) * tclk
   let tsample = tcycle + tclk - 15e-9
   let thold = tcycle + 1.5*tclk - 6e-9
-  let tresidue = tcycle + 2*tclk - 15e-9
+  let tdecided = tcycle + 2*tclk - 15e-9
+  let tlate = tcycle + 1.75*tclk
   let vsp = -9
   let vsn = -9
   let vhp = -9
   let vhn = -9
   let vrp = -9
   let vrn = -9
+  let vep = -9
+  let ven = -9
   let vcomp = -9
   let vsupply = -9
   let pinp = -9
   let pinn = -9
+  let tcap = -9
+  meas tran vsupply find v(avdd) at=$&tdecided
+  let half = vsupply / 2
+  meas tran tcap when v(p2e)=$&half fall=1 td=$&tlate
+  let tearly = tcap - 15e-9
   meas tran pinp find v(vinp) at=$&tsample
   meas tran pinn find v(vinn) at=$&tsample
   meas tran vsp find v(xcore.chbp) at=$&tsample
   meas tran vsn find v(xcore.chbn) at=$&tsample
   meas tran vhp find v(xcore.outp) at=$&thold
   meas tran vhn find v(xcore.outn) at=$&thold
-  meas tran vrp find v(xcore.outp) at=$&tresidue
-  meas tran vrn find v(xcore.outn) at=$&tresidue
-  meas tran vcomp find v(comp) at=$&tresidue
-  meas tran vsupply find v(avdd) at=$&tresidue
-  if vsp lt -1 | vsn lt -1 | vhp lt -1 | vhn lt -1 | vrp lt -1 | vrn lt -1 | vcomp lt -1 | vsupply lt 1 | pinp lt -1 | pinn lt -1
+  meas tran vrp find v(xcore.outp) at=$&tcap
+  meas tran vrn find v(xcore.outn) at=$&tcap
+  meas tran vep find v(xcore.outp) at=$&tearly
+  meas tran ven find v(xcore.outn) at=$&tearly
+  meas tran vcomp find v(comp) at=$&tdecided
+  if tcap lt tlate | tcap gt tlate + tclk/2 | vsp lt -1 | vsn lt -1 | vhp lt -1 | vhn lt -1 | vrp lt -1 | vrn lt -1 | vep lt -1 | ven lt -1 | vcomp lt -1 | vsupply lt 1 | pinp lt -1 | pinn lt -1
     let failed = failed + 1
   end
   let vin = pinp - pinn
   let vs = vsp - vsn
   let vhold = vhp - vhn
   let v1 = vrp - vrn
+  let v1early = vep - ven
   let fbit = vin gt 0
-  echo "$&vin $&vs $&vhold $&v1 $&vcomp $&fbit $&vsupply" >> residue.txt
+  echo "$&vin $&vs $&vhold $&v1 $&v1early $&vcomp $&fbit $&vsupply" >> residue.txt
   let i = i + 1
 end
 if failed gt 0

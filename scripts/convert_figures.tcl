@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Figures of the convert bench from convert.dat and convert_power.txt in a run folder.
+# Figures of the convert bench from convert.dat, convert_chord.txt and convert_power.txt in a run
+# folder.
 #
 # Usage: tclsh scripts/convert_figures.tcl ?RUN_FOLDER?   (default: $SIGNOFF_DIR)
 # Prints one "name = value" line a figure; exits 1 with a reason when an input is missing,
@@ -49,6 +50,35 @@ proc convert::read_data {path} {
 proc convert::column {columns name} {
     if {![dict exists $columns $name]} { fail "data has no column $name" }
     return [dict get $columns $name]
+}
+
+# the deck's readings of the chord conversions: level, input, sampled input, first residue at
+# capture, and the SAMPLE and capture times
+proc convert::read_chord {path} {
+    if {![file readable $path]} { fail "no chord file $path" }
+    set f [open $path r]
+    set lines [split [string trim [read $f]] "\n"]
+    close $f
+    set columns {level vin vs v1 tsample tcapture}
+    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne $columns} { fail "$path does not start with the columns $columns" }
+    set chord {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $columns]} { fail "line $number of $path is '$line'" }
+        foreach value $values {
+            if {![string is double -strict $value]} { fail "line $number of $path holds '$value'" }
+        }
+        set record {}
+        foreach name $columns value $values { dict set record $name $value }
+        dict set chord [dict get $record level] $record
+    }
+    foreach level {3 5} {
+        if {![dict exists $chord $level]} { fail "$path has no reading of conversion $level" }
+    }
+    if {[dict size $chord] != 2} { fail "$path holds [dict size $chord] readings, not 2" }
+    return $chord
 }
 
 proc convert::read_power {path} {
@@ -118,6 +148,7 @@ proc convert::figures {folder} {
     variable conversions
     lassign [read_data [file join $folder convert.dat]] columns rows
     set power [read_power [file join $folder convert_power.txt]]
+    set chord [read_chord [file join $folder convert_chord.txt]]
     set tcol [column $columns time]
     set clock [expr {$clock_ns * 1e-9}]
 
@@ -143,14 +174,12 @@ proc convert::figures {folder} {
         }
         if {$t_sample eq ""} { fail "no sampling edge 17 cycles before DONE at [format %.4g $t_done] s" }
         set before [expr {$t_sample - 15e-9}]
-        set residue_time [expr {$t_sample + $clock - 15e-9}]
         lappend conversion [dict create \
             done $t_done \
+            sample $t_sample \
             code [word $row $columns dout 12] \
             raw [word $row $columns raw 16] \
-            vin [at $rows $tcol [column $columns vin] $before] \
-            vs [at $rows $tcol [column $columns vsd] $before] \
-            v1 [at $rows $tcol [column $columns vod] $residue_time]]
+            vin [at $rows $tcol [column $columns vin] $before]]
     }
 
     # the five levels go back to back, 17 cycles apart
@@ -174,17 +203,27 @@ proc convert::figures {folder} {
     set offset [expr {[dict get $c1 code] + $slope * (0.0 - $x1) - 2048.0}]
     set gain [expr {100.0 * ($slope / $lsb_per_volt - 1.0)}]
 
-    # radix estimate against the chord of the +0.02 V and +0.55 V first residues
+    # radix estimate against the chord of the +0.02 V and +0.55 V first residues, read by the
+    # deck where Ch captures them, about one cycle after their own SAMPLE fell
     set last [lindex $rows end]
     if {[lindex $last [column $columns calfail]] > 0.8} { fail "CALFAIL is high" }
     set radix_word [word $last $columns radix 9]
     set radix [expr {1.84 * pow(1.0005, $radix_word / 4.0)}]
-    foreach c [list $c3 $c5] {
+    foreach c [list $c3 $c5] level {3 5} {
         if {!([dict get $c raw] & 0x8000)} { fail "a chord conversion took the first bit 0" }
+        set reading [dict get $chord $level]
+        if {abs([dict get $reading tsample] - [dict get $c sample]) > 20e-9} {
+            fail "the chord reading of conversion $level follows a SAMPLE at [format %.4g [dict get $reading tsample]] s, not that of its DONE"
+        }
+        set delay [expr {([dict get $reading tcapture] - [dict get $reading tsample]) / $clock}]
+        if {$delay < 0.9 || $delay > 1.2} { fail "conversion $level's first residue captured [format %.2f $delay] cycles after SAMPLE fell" }
+        if {abs([dict get $reading vin] - [dict get $c vin]) > 0.002} { fail "conversion $level's chord input differs from its pin input" }
     }
-    set dvs [expr {[dict get $c5 vs] - [dict get $c3 vs]}]
+    set low [dict get $chord 3]
+    set high [dict get $chord 5]
+    set dvs [expr {[dict get $high vs] - [dict get $low vs]}]
     if {abs($dvs) < 0.1} { fail "the chord inputs lie [format %.3g $dvs] V apart" }
-    set measured [expr {([dict get $c5 v1] - [dict get $c3 v1]) / $dvs}]
+    set measured [expr {([dict get $high v1] - [dict get $low v1]) / $dvs}]
     set radix_error [expr {100.0 * ($radix / $measured - 1.0)}]
 
     # wakes against the +0.33 V code before power-down

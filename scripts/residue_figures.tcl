@@ -6,7 +6,7 @@
 namespace eval residue {
     # redundancy margin (2 - beta)/beta * Vref at beta = 1.9
     variable margin 0.0316
-    variable columns {vin vs vhold v1 comp fbit vdd}
+    variable columns {vin vs vhold v1 v1early comp fbit vdd}
     variable chord_ends {0.02 0.55}
 }
 
@@ -106,6 +106,13 @@ proc residue::figures {folder} {
         if {$bit != ($vs > 0)} { incr wrong }
     }
 
+    # how far the residue still moved in the last 15 ns before Ch captured it
+    set settle 0.0
+    foreach record $records {
+        set movement [expr {abs([dict get $record v1] - [dict get $record v1early])}]
+        if {$movement > $settle} { set settle $movement }
+    }
+
     puts [format "gain = %.6f" $gain]
     puts [format "gain_bit0 = %.6f" $gain0]
     puts [format "chord_mismatch_pct = %.4f" [expr {100.0 * ($gain0 / $gain - 1.0)}]]
@@ -113,6 +120,7 @@ proc residue::figures {folder} {
     puts [format "bend_signed_mv = %.4f" [expr {1000.0 * $bend}]]
     puts [format "hold_gain = %.6f" $hold_gain]
     puts "wrong_decisions = $wrong"
+    puts [format "settle_mv = %.4f" [expr {1000.0 * $settle}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

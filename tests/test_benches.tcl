@@ -22,7 +22,7 @@ set defaults {
           bias_gx 40u bias_ggp 40u bias_vgm 0 bias_ramp 1meg bias_camp 1p bias_vgain 0 bias_go 0 bias_cout 1f}
     tgate {tg_enable 1 tg_ohm 1k tg_rise 0 tg_bump 0}
     macro {sb_avdd 2u sb_active 200u sb_settle 50u sb_refp 0.3u sb_refn -0.2u sb_vcm 0.1u sb_dvdd 10u}
-    residue_core {core_hold 0.98 core_gain 1.9 core_sign 1}
+    residue_core {core_hold 0.98 core_gain 1.9 core_sign 1 core_late 0}
 }
 
 # The start-up bench's gates stand in always on, so the summing node's 2 mV reaches VCMI as a DC load.
@@ -71,6 +71,7 @@ set cases {
 
     residue_known {bench residue cells residue_core params {}}
     residue_swapped {bench residue cells residue_core params {core_sign -1}}
+    residue_late {bench residue cells residue_core params {core_late 0.002}}
     residue_missing {bench residue cells {} params {}}
 
     standby_known {bench standby cells macro params {}}
@@ -406,8 +407,15 @@ proc residue_figure {name figure} {
 
 test residue-known {hold 0.98 and step gain 1.9 read at the end of each phase give a chord of 1.862} -body {
     list [near [residue_figure residue_known gain] 1.862 0.0005] [near [residue_figure residue_known hold_gain] 0.98 0.0005] \
-        [near [residue_figure residue_known bend_mv] 0 0.01] [residue_figure residue_known wrong_decisions]
-} -result {1 1 1 0}
+        [near [residue_figure residue_known bend_mv] 0 0.01] [residue_figure residue_known wrong_decisions] \
+        [near [residue_figure residue_known settle_mv] 0 0.01]
+} -result {1 1 1 0 1}
+
+# The stand-in's output moves within a few tens of ps around P2E's crossing, where ngspice's
+# reading scatters by about 0.1 mV; a read 15 ns early gives 1.862 and no movement.
+test residue-late {a step that grows by 0.1 % in the last 15 ns is read where P2E falls} -body {
+    list [near [residue_figure residue_late gain] 1.8639 0.0005] [near [residue_figure residue_late settle_mv] 0.503 0.15]
+} -result {1 1}
 
 test residue-swapped {a comparator of the wrong sign counts every input beyond the margin} -body {
     residue_figure residue_swapped wrong_decisions

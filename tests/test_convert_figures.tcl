@@ -19,16 +19,17 @@ proc bits {value width prefix} {
     return $out
 }
 
-# rows around each event: sampling edge, first residue, DONE cycle; signals are
-# piecewise constant between the rows, as on the bench's 10 ns grid
-proc write_case {folder record {gaps {}}} {
+# rows around each event: sampling edge, DONE cycle; signals are piecewise constant between the
+# rows, as on the bench's 10 ns grid; the chord readings of conversions 3 and 5 go to their own
+# file, captured a chord delay (in cycles) after SAMPLE falls
+proc write_case {folder record {gaps {}} {chord_delay 1.02} {chord_order {3 5}}} {
     global clock
     file mkdir $folder
     set names [list time v(xdut.sample) v(done) v(busy) v(calfail)]
     for {set b 11} {$b >= 0} {incr b -1} { lappend names v(dout$b) }
     for {set b 15} {$b >= 0} {incr b -1} { lappend names v(raw$b) }
     for {set b 8} {$b >= 0} {incr b -1} { lappend names v(radix$b) }
-    lappend names vin vsd vod
+    lappend names vin
 
     set n [llength [dict get $record codes]]
     set samples {}
@@ -38,7 +39,7 @@ proc write_case {folder record {gaps {}}} {
         if {[dict exists $gaps $i]} { set t_sample [expr {$t_sample + [dict get $gaps $i] * $clock}] }
         lappend samples $t_sample
         foreach t [list [expr {$t_sample - 40e-9}] [expr {$t_sample - 15e-9}] [expr {$t_sample + 5e-9}] \
-                       [expr {$t_sample + $clock - 15e-9}] [expr {$t_sample + 17.0 * $clock - 5e-9}] \
+                       [expr {$t_sample + 17.0 * $clock - 5e-9}] \
                        [expr {$t_sample + 17.0 * $clock + 5e-9}] [expr {$t_sample + 17.5 * $clock}] \
                        [expr {$t_sample + 18.0 * $clock + 5e-9}]] {
             lappend times $t
@@ -52,17 +53,11 @@ proc write_case {folder record {gaps {}}} {
         set code 0
         set raw 0
         set vin 0.0
-        set vs 0.0
-        set vod 0.0
         for {set i 0} {$i < $n} {incr i} {
             set t_sample [lindex $samples $i]
             set t_done [expr {$t_sample + 17.0 * $clock}]
             if {$t >= $t_sample - $clock && $t < $t_sample} { set sample 1.8 }
-            if {$t >= $t_sample - $clock} {
-                set vin [lindex [dict get $record vin] $i]
-                set vs [lindex [dict get $record vs] $i]
-            }
-            if {$t >= $t_sample + $clock - 20e-9 && $t < $t_sample + $clock} { set vod [lindex [dict get $record v1] $i] }
+            if {$t >= $t_sample - $clock} { set vin [lindex [dict get $record vin] $i] }
             if {$t >= $t_done && $t < $t_done + $clock} { set done 1.8 }
             if {$t >= $t_done} {
                 set code [lindex [dict get $record codes] $i]
@@ -74,7 +69,7 @@ proc write_case {folder record {gaps {}}} {
         for {set b 11} {$b >= 0} {incr b -1} { lappend row [dict get $values dout$b] }
         for {set b 15} {$b >= 0} {incr b -1} { lappend row [dict get $values raw$b] }
         for {set b 8} {$b >= 0} {incr b -1} { lappend row [dict get $values radix$b] }
-        lappend row $vin $vs $vod
+        lappend row $vin
         lappend rows [join $row " "]
     }
     set f [open [file join $folder convert.dat] w]
@@ -83,6 +78,16 @@ proc write_case {folder record {gaps {}}} {
     close $f
     set f [open [file join $folder convert_power.txt] w]
     dict for {name value} [dict get $record power] { puts $f "$name = $value" }
+    close $f
+    set f [open [file join $folder convert_chord.txt] w]
+    puts $f "level vin vs v1 tsample tcapture"
+    foreach level $chord_order {
+        set i [expr {$level - 1}]
+        set t_sample [lindex $samples $i]
+        puts $f [format "%d %.6f %.6f %.6f %.9e %.9e" $level [lindex [dict get $record vin] $i] \
+                     [lindex [dict get $record vs] $i] [lindex [dict get $record v1] $i] \
+                     $t_sample [expr {$t_sample + $chord_delay * $clock}]]
+    }
     close $f
 }
 
@@ -176,6 +181,63 @@ test garbled {a garbled line fails} -body {
     write_case $folder [dict get $cases known]
     set f [open [file join $folder convert.dat] a]
     puts $f "1e-6 nan"
+    close $f
+    lindex [run_folder $folder] 0
+} -result 1
+
+test chord-order {the chord readings listed high level first give the same gain} -body {
+    set folder [file join $work chord_order]
+    write_case $folder [dict get $cases known] {} 1.02 {5 3}
+    lassign [run_folder $folder] status output
+    list $status [near [figure $output residue_gain] 1.9 1e-6]
+} -result {0 1}
+
+test chord-gain {first residues 0.1 V further apart give a gain of 2.0887} -body {
+    lassign [run_case chord_wide] status output
+    list $status [near [figure $output residue_gain] [expr {1.107 / 0.53}] 1e-6]
+} -result {0 1}
+
+test chord-early {a first residue read half a cycle after SAMPLE fell fails} -body {
+    set folder [file join $work chord_early]
+    write_case $folder [dict get $cases known] {} 0.5
+    lindex [run_folder $folder] 0
+} -result 1
+
+test chord-other-conversion {a chord reading that follows another conversion's SAMPLE fails} -body {
+    set folder [file join $work chord_other]
+    write_case $folder [dict get $cases known]
+    set f [open [file join $folder convert_chord.txt]]
+    set text [read $f]
+    close $f
+    set lines [split [string trim $text] \n]
+    set f [open [file join $folder convert_chord.txt] w]
+    puts $f [lindex $lines 0]
+    foreach line [lrange $lines 1 end] {
+        lassign $line level vin vs v1 tsample tcapture
+        puts $f "$level $vin $vs $v1 [expr {$tsample + 17e-6 / 4.25}] [expr {$tcapture + 17e-6 / 4.25}]"
+    }
+    close $f
+    lindex [run_folder $folder] 0
+} -result 1
+
+test chord-missing {no chord file fails} -body {
+    set folder [file join $work chord_missing]
+    write_case $folder [dict get $cases known]
+    file delete [file join $folder convert_chord.txt]
+    lindex [run_folder $folder] 0
+} -result 1
+
+test chord-one {a chord file with the +0.55 V reading missing fails} -body {
+    set folder [file join $work chord_one]
+    write_case $folder [dict get $cases known] {} 1.02 {3}
+    lindex [run_folder $folder] 0
+} -result 1
+
+test chord-garbled {a chord file with a broken line fails} -body {
+    set folder [file join $work chord_garbled]
+    write_case $folder [dict get $cases known]
+    set f [open [file join $folder convert_chord.txt] a]
+    puts $f "broken"
     close $f
     lindex [run_folder $folder] 0
 } -result 1

@@ -59,6 +59,21 @@ test bend-bit0 {an inner bit-0 residue is measured against the bit-0 chord} -bod
     list [figure $f bend_mv] [figure $f bend_signed_mv]
 } -result {0.9000 0.9000}
 
+test settle-none {a residue that no longer moves gives no settling} -body {
+    set f [run_text settle_none [residue_record]]
+    figure $f settle_mv
+} -result 0.0000
+
+test settle-first {0.8 mV of movement at -0.55 V, 0.3 mV at +0.33 V} -body {
+    set f [run_text settle_first [residue_record moves {-0.55 0.0008 0.33 0.0003}]]
+    list [figure $f settle_mv] [figure $f gain]
+} -result {0.8000 1.9000}
+
+test settle-last {0.3 mV at -0.55 V, 0.8 mV of the other sign at +0.33 V} -body {
+    set f [run_text settle_last [residue_record moves {-0.55 0.0003 0.33 -0.0008}]]
+    figure $f settle_mv
+} -result 0.8000
+
 test chord-end-error {an error on a chord end tilts the chord} -body {
     set f [run_text chord_end [residue_record errors {0.55 0.0053}]]
     figure $f gain
@@ -95,7 +110,7 @@ test garbled {a garbled line fails} -body {
 } -match glob -result {failed: *broken*}
 
 test wrong-header {a file with other columns fails} -body {
-    run_text header [string map {"vhold v1" "v1 vhold"} [residue_record]]
+    run_text header [string map {"vhold v1 v1early" "vhold v1early v1"} [residue_record]]
 } -match glob -result {failed: *columns*}
 
 cleanupTests

@@ -1,5 +1,5 @@
 # Convert-bench records for the figure script's tests, one dict a case.
-# Each conversion gives its code, raw word, pin input, sampled input and first residue;
+# Each conversion gives its code, raw word, pin input, sampled input and first residue at capture;
 # the runs are laid out 17 cycles apart as the bench plans them.
 
 set ideal {
@@ -32,6 +32,9 @@ dict set cases missing_done [dict replace $ideal codes {171 1331 2120 3174 3925 
 
 # calibration without a root
 dict set cases calfail [dict replace $ideal calfail 1]
+
+# first residues 0.1 V further apart
+dict set cases chord_wide [dict replace $ideal v1 {0.0 0.0 -0.552 0.0 0.555 0.0 0.0}]
 
 # a chord conversion with the first bit 0
 dict set cases chord_bit [dict replace $ideal raws {0x1234 0x2345 0x0001 0x8765 0x9abc 0x8765 0x8765}]
