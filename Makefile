@@ -13,7 +13,7 @@ CONFIG      := signoff/bohrix.toml
 export TMPDIR := /tmp
 export PDK_ROOT
 
-.PHONY: all netlist rtl table typical corners crossed logic layout core picture test clean
+.PHONY: all netlist rtl table typical corners crossed logic layout merged core picture test clean
 
 all: netlist rtl
 
@@ -38,17 +38,16 @@ table:
 	tclsh scripts/gen_table.tcl rtl/bohrix_table.sv
 
 # the whole converter at typical, without the mismatch samples
-typical: netlist rtl layout
-	@echo "convert at tt on the extracted core: about 70 minutes of CPU on one core"
+typical: netlist rtl layout merged
 	signoff sim $(CONFIG) convert --corner tt --samples 0
 
 # convert at every corner and under mismatch, recorded in doc/results
-corners: netlist rtl layout
+corners: netlist rtl layout merged
 	tclsh scripts/corners.tcl $(CONFIG)
 
 # short benches at the crossings of the specification's ranges, convert at the worst one
 CROSSED_CONVERT ?= ss_1v62_105c
-crossed: netlist rtl layout
+crossed: netlist rtl layout merged
 	tclsh scripts/crossed.tcl $(CROSSED_CONVERT)
 
 logic:
@@ -60,6 +59,15 @@ layout: netlist
 	magic -dnull -noconsole layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
 
+# Magic's extraction of the core with its parallel fingers merged, which the converter's benches
+# simulate. It is extracted through the core's own configuration, which signs off on Magic's
+# netlist and so does not name this file.
+merged: layout
+	@mkdir -p build/extracted
+	signoff extract signoff/bohrix_core.toml bohrix_core > build/extracted/extract.log 2>&1 \
+	  || { cat build/extracted/extract.log; exit 1; }
+	tclsh scripts/merge_fingers.tcl build/extracted/bohrix_core.spice build/merged/bohrix_core.spice
+
 core: layout
 	signoff run signoff/bohrix_core.toml
 
@@ -67,7 +75,7 @@ picture: layout
 	$(PYTHON_EXE) scripts/core_layout_png.py build/layout/bohrix_core.gds doc/img/core_layout.png
 
 # everything CI runs
-test: netlist rtl layout
+test: netlist rtl layout merged
 	tclsh tests/run.tcl $(CONFIGS)
 
 clean:
