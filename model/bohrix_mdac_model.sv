@@ -18,9 +18,9 @@ module bohrix_mdac_model (
 
   localparam real BETA_NOMINAL = 1.9;
 
-  // The fits hold only inside the converter's range. An input beyond full scale makes the
-  // residue run away, so the OTA outputs are limited to +-1.2 V differential (a hand estimate
-  // of their swing) to keep the bits saturated instead of letting a cubic term fold them back.
+  // The fits hold only inside the converter's range, and beyond full scale the residue runs
+  // away. The OTA outputs are limited to +-1.2 V differential (a hand estimate of their swing),
+  // so that a cubic is never evaluated far outside its fit.
   localparam real SWING = 1.2;
 
   // corner parameters, set by the testbench before the first clock edge
