@@ -271,6 +271,24 @@ proc model::missing_codes {codes} {
     return [expr {$code_count - [llength [lsort -integer -unique $codes]]}]
 }
 
+# Residue gain as the transistor benches read it: the chord of the first residues of +0.02 V
+# and +0.55 V over their sampled inputs, both with bit 1, here with the first hold settled.
+proc model::chord_gain {parameters} {
+    foreach name {sample_gain sample_offset hold_gain hold_offset ota_offset amp1_c0 amp1_c1 amp1_c2 amp1_c3} {
+        set $name [dict get $parameters $name]
+    }
+    set points {}
+    foreach vin {0.02 0.55} {
+        set sampled [expr {$sample_gain * $vin + $sample_offset}]
+        set held [expr {$hold_gain * $sampled + $hold_offset + $ota_offset}]
+        set residue [expr {$amp1_c0 + $held * ($amp1_c1 + $held * ($amp1_c2 + $held * $amp1_c3))}]
+        lappend points $sampled $residue
+    }
+    lassign $points x1 y1 x2 y2
+    if {$x2 - $x1 <= 0.0} { error "the chord inputs are not sampled in order" }
+    return [expr {($y2 - $y1) / ($x2 - $x1)}]
+}
+
 # e(beta) = sum (b0(L) - b1(L)) (beta - 1) / beta^L, first bit first
 proc model::weigh_difference {b0 b1 beta} {
     set e 0.0

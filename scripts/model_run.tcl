@@ -57,6 +57,7 @@ set linearity [checked {model::linearity $levels}]
 set word [dict get $calibration radix]
 set radix [expr {1.84 * pow(1.0005, $word / 4.0)}]
 set step_gain [expr {[dict get $parameters hold_gain] * [dict get $parameters amp1_c1]}]
+set chord_gain [checked {model::chord_gain $parameters}]
 
 # the solver on the worked example and on the calibration's own codes
 set example [checked {model::solve_radix 01110 10001}]
@@ -77,6 +78,8 @@ foreach column [dict get $calibration columns] {
     puts "search_column_[incr search] = $column"
 }
 puts [format "radix_error_pct = %.4f" [expr {100.0 * ($radix / $step_gain - 1.0)}]]
+puts [format "chord_gain = %.6f" $chord_gain]
+puts [format "chord_error_pct = %.4f" [expr {100.0 * ($radix / $chord_gain - 1.0)}]]
 if {[llength $roots] == [llength [dict get $calibration codes]]} {
     puts [format "solver_radix = %.6f" [expr {[tcl::mathop::+ {*}$roots] / [llength $roots]}]]
 }

@@ -257,6 +257,22 @@ test calibration-missing {no calibration file fails} -body {
     model::read_calibration [file join $work none.txt]
 } -returnCodes error -match glob -result {no calibration file *}
 
+# chord of the first residues
+test chord-linear {a linear step: hold gain times amplify gain} -body {
+    set p [model::read_parameters [parameter_file chord_linear {{^hold_gain = 1$} {hold_gain = 0.998}}]]
+    format %.7f [model::chord_gain $p]
+} -result [format %.7f [expr {0.998 * 1.8998170}]]
+
+test chord-cubic {a cubic term of -0.01 lowers the chord by 0.01 (0.55^3 - 0.02^3) / 0.53} -body {
+    set p [model::read_parameters [parameter_file chord_cubic {{^amp1_c3 = 0$} {amp1_c3 = -0.01}}]]
+    format %.7f [model::chord_gain $p]
+} -result [format %.7f [expr {1.8998170 - 0.01 * (0.55 ** 3 - 0.02 ** 3) / 0.53}]]
+
+test chord-offsets {offsets move the chord's points but not a linear slope} -body {
+    set p [model::read_parameters [parameter_file chord_offsets {{^sample_offset = 0$} {sample_offset = 0.01} {^ota_offset = 0$} {ota_offset = 0.003}}]]
+    format %.7f [model::chord_gain $p]
+} -result 1.8998170
+
 # solver
 test solver-example {codes 01110 and 10001 give 1.722} -body {
     format %.4f [model::solve_radix 01110 10001]
