@@ -233,10 +233,7 @@ Each entry is a failure met while building bohrix, with its cause and the fix.
   0.084, 0.365 and 0.117 mV at tt, ss and ff (SIGNOFF PASS). What is left at ss is part amplify
   (the first residue bends 0.27 mV from the chord of the held values) and part the same memory
   at 0.18 mV per volt.
-
-## Open
-
-- **Radix estimate above the first residues' chord.** radix_accuracy holds the radix estimate
+- **Radix estimate away from the first residues' chord.** radix_accuracy holds the radix estimate
   within 0.1 % of the chord of the +0.02 V and +0.55 V first residues. First attempt (the CI
   run of commit ba1d613): 0.188, 0.250 and 0.110 % at tt, ss and ff, 0.177 and 0.178 % on the
   mismatch samples. Second attempt, the lean OTA and the symmetric layout: 0.060, 0.276 and
@@ -251,5 +248,35 @@ Each entry is a failure met while building bohrix, with its cause and the fix.
   between the bench's read, 15 ns before the clock edge, and P2 falling. That error is in
   proportion to the step from the held value, so by hand the chord read there is about 0.2 %
   below the gain of the residue that Ch captures, which the later steps and the estimate use.
-  Next: more OTA current at ss, where the power row leaves room (0.503 mW against 1.0 mW at
-  tt), or the chord read where Ch captures the residue.
+  Fourth attempt: the chord is now read where Ch captures the first residue, at P2E's falling
+  crossing, in the residue bench and in the convert deck alike, so that the residue gain has one
+  definition, the step gain that calibration sees. The residue bench gives 1.8973, 1.8971 and
+  1.8954 at tt, ss and ff against 1.8954, 1.8927 and 1.8940 read 15 ns before the clock edge,
+  and prints how far the residue still moves in those 15 ns (1.44, 2.43 and 1.02 mV). The
+  convert bench gives radix errors of −0.019, −0.011 and +0.026 % at tt, ss and ff, and −0.020
+  and +0.001 % on the samples, against residue gains of 1.8973, 1.8962 and 1.8955 (`signoff
+  sim` runs of commit a297296 on 2026-12-21, on the extracted core). Both radix rows are met.
+  The OTA was left as it is; whether the 2.4 mV of movement at ss costs SNDR or INL is the
+  model's to show.
+
+## Model
+
+- **Keywords as names, again.** A testbench task called `parameter` and a variable called
+  `before` stopped Icarus with bare syntax errors ("Invalid module item"). They are
+  `read_parameter` and `previous`.
+- **Icarus functions take inputs only.** A Gaussian helper that took its seed as an inout
+  argument was refused ("Function arguments must be input ports"), and `$dist_normal` must
+  update its seed in place. The model calls `$dist_normal` inline on its own seed variables.
+- **Function calls set the model's run time.** The first model took 20.0 s of CPU a run, of
+  which the logic and testbench alone took 11.5 s: four function calls a step (noise, cubic,
+  limit) cost about a microsecond each over 1.3 million steps. Written inline, a run takes
+  14.3 s and gives the same codes.
+- **A failed power-on calibration converts nothing.** CALFAIL rises, RADIX keeps column 64, and
+  BUSY stays high because RADIX was never loaded, so the logic refuses every START. The model
+  bench sets the logic's loaded flag after such a calibration and runs its records with the
+  reset column, so that its figures still show the failure (a radix of 2.0 gives 31.3 dB and
+  −86 LSB).
+- **Noise in a ramp histogram is not INL.** In a scratch sum, an ideal 12-bit quantizer with
+  0.68 LSB of input noise gave 0.59 to 0.70 LSB of INL from a code-density histogram at 16 to
+  18 hits per code, over three seeds. The model's ramp runs with its noise off, and the ideal
+  converter with 0.68 LSB of noise then gives 0.164 LSB, as it does without noise.
