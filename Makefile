@@ -13,7 +13,7 @@ CONFIG      := signoff/bohrix.toml
 export TMPDIR := /tmp
 export PDK_ROOT
 
-.PHONY: all netlist rtl table typical corners crossed logic layout core picture test clean
+.PHONY: all netlist rtl table typical corners crossed logic model layout core picture test clean
 
 all: netlist rtl
 
@@ -53,6 +53,10 @@ crossed: netlist rtl layout
 
 logic:
 	tclsh scripts/logic_bench.tcl
+
+# block decks on the extracted core at every corner, their fit, and the real-number model
+model: netlist rtl layout
+	signoff sim $(CONFIG) model
 
 # the drawn core
 layout: netlist
