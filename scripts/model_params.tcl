@@ -384,7 +384,7 @@ proc params::step_figures {records path} {
         foreach i {0 1 2 3} c $amp($bit) { dict set result amp${bit}_c$i $c }
     }
     set extras [dict create \
-        chord_gain $chord step_chord_gain $step_chord \
+        residue_chord_gain $chord step_chord_gain $step_chord \
         first_hold_gain [lindex $first_fit 1] hold_bit_mv [expr {1e3 * $hold_bit}] \
         sample_rms_uv [expr {1e6 * [rms_residual $sample_fit $vins $effective]}] \
         hold_rms_uv [expr {1e6 * $hold_rms}] \

@@ -94,7 +94,7 @@ test known-chords {residue bench's chord from captured residues, later steps' ch
     set h1 [expr {0.9986 * 0.02 - 2e-5}]
     set h2 [expr {0.9986 * 0.55 - 2e-5}]
     set step_chord [expr {0.9986 * ([model_cubic $amp1 $h2] - [model_cubic $amp1 $h1]) / ($h2 - $h1)}]
-    list [near $f chord_gain $chord 1e-6] [near $f step_chord_gain $step_chord 1e-6] [expr {abs($chord / $step_chord - 1) > 1e-3}]
+    list [near $f residue_chord_gain $chord 1e-6] [near $f step_chord_gain $step_chord 1e-6] [expr {abs($chord / $step_chord - 1) > 1e-3}]
 } -result {1 1 1}
 
 test known-comparator {threshold 3 mV above zero: cmp_offset negative, from the closest decisions} -body {
