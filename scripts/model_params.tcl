@@ -365,8 +365,10 @@ proc params::step_figures {records path} {
     set move 0.0
     foreach value $moves { if {abs($value) > abs($move)} { set move $value } }
 
-    # The residue bench's gain, the chord of first residues through two sampled inputs, from
-    # the residues captured on Ch; and the same chord for a later step, held value to held value.
+    # The chord of the first residues captured on Ch's bottom plates through two sampled inputs
+    # (the input as the first hold reads it), and the same chord for a later step, held value to
+    # held value. The residue bench reads its input 15 ns before SAMPLE falls and its residue at
+    # the outputs, and its chord came out 0.2 % below the first of these at tt.
     lassign $chord_ends near far
     set low [expr {[lindex $first_fit 1] * $near + [lindex $first_fit 0]}]
     set high [expr {[lindex $first_fit 1] * $far + [lindex $first_fit 0]}]
@@ -384,7 +386,7 @@ proc params::step_figures {records path} {
         foreach i {0 1 2 3} c $amp($bit) { dict set result amp${bit}_c$i $c }
     }
     set extras [dict create \
-        residue_chord_gain $chord step_chord_gain $step_chord \
+        captured_chord_gain $chord step_chord_gain $step_chord \
         first_hold_gain [lindex $first_fit 1] hold_bit_mv [expr {1e3 * $hold_bit}] \
         sample_rms_uv [expr {1e6 * [rms_residual $sample_fit $vins $effective]}] \
         hold_rms_uv [expr {1e6 * $hold_rms}] \

@@ -53,7 +53,8 @@ set sndr [checked {model::sndr [dict get $sine codes] [dict get $sine cycles]}]
 set levels [checked {model::transitions [dict get $ramp codes] [dict get $ramp start] [dict get $ramp step]}]
 set linearity [checked {model::linearity $levels}]
 
-# radix estimate against the step gain at mid-range
+# radix estimate against the chord of the +0.02 V and +0.55 V first residues, as the convert
+# bench measures it; step_gain is the small-signal gain at a held value of 0
 set word [dict get $calibration radix]
 set radix [expr {1.84 * pow(1.0005, $word / 4.0)}]
 set step_gain [expr {[dict get $parameters hold_gain] * [dict get $parameters amp1_c1]}]
@@ -77,9 +78,8 @@ set search 0
 foreach column [dict get $calibration columns] {
     puts "search_column_[incr search] = $column"
 }
-puts [format "radix_error_pct = %.4f" [expr {100.0 * ($radix / $step_gain - 1.0)}]]
 puts [format "chord_gain = %.6f" $chord_gain]
-puts [format "chord_error_pct = %.4f" [expr {100.0 * ($radix / $chord_gain - 1.0)}]]
+puts [format "radix_error_pct = %.4f" [expr {100.0 * ($radix / $chord_gain - 1.0)}]]
 if {[llength $roots] == [llength [dict get $calibration codes]]} {
     puts [format "solver_radix = %.6f" [expr {[tcl::mathop::+ {*}$roots] / [llength $roots]}]]
 }

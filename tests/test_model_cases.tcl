@@ -123,9 +123,8 @@ test ideal-noise {0.68 LSB of input noise: the SNR of that noise, and no INL} -b
 # typical corner
 test typical {the specification's rows and the radix row at typical} -body {
     list [figure typical calfail] [within typical sndr_db 58 100] [within typical inl_lsb -3 3] \
-        [within typical radix_error_pct -0.1 0.1] [within typical chord_error_pct -0.1 0.1] \
-        [within typical offset_lsb -1.7 -1.3]
-} -result {0 1 1 1 1 1}
+        [within typical radix_error_pct -0.1 0.1] [within typical offset_lsb -1.7 -1.3]
+} -result {0 1 1 1 1}
 
 # design-review finding 1: OTA offset as built and comparator offset at its limit, both orders
 foreach {name sign} {offsets_ota_high 1 offsets_ota_low -1} {

@@ -83,7 +83,7 @@ test known-file {model.params holds every name of the interface, corner and temp
     list [dict keys $values] [dict get $values corner] [dict get $values ota_offset] [dict get $values noise_cmp]
 } -result {{corner temp_c sample_gain sample_offset hold_gain hold_offset amp1_c0 amp1_c1 amp1_c2 amp1_c3 amp0_c0 amp0_c1 amp0_c2 amp0_c3 cmp_offset ota_offset hold_tau hold_slew hold_time noise_in noise_hold noise_amp noise_cmp} tt 0 0}
 
-test known-chords {residue bench's chord from captured residues, later steps' chord from held values} -body {
+test known-chords {first residues' chord from captured residues, later steps' chord from held values} -body {
     set f [run_case chords]
     # by hand from the known core: first hold, captured transfer, and the held-to-held map
     set amp1 {-0.5391 1.9002 -0.0005 -0.0009}
@@ -94,7 +94,7 @@ test known-chords {residue bench's chord from captured residues, later steps' ch
     set h1 [expr {0.9986 * 0.02 - 2e-5}]
     set h2 [expr {0.9986 * 0.55 - 2e-5}]
     set step_chord [expr {0.9986 * ([model_cubic $amp1 $h2] - [model_cubic $amp1 $h1]) / ($h2 - $h1)}]
-    list [near $f residue_chord_gain $chord 1e-6] [near $f step_chord_gain $step_chord 1e-6] [expr {abs($chord / $step_chord - 1) > 1e-3}]
+    list [near $f captured_chord_gain $chord 1e-6] [near $f step_chord_gain $step_chord 1e-6] [expr {abs($chord / $step_chord - 1) > 1e-3}]
 } -result {1 1 1}
 
 test known-comparator {threshold 3 mV above zero: cmp_offset negative, from the closest decisions} -body {
