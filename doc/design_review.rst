@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
 the worst corner. Each finding below shows its failing case, how much it hurts, what was changed,
 and which test or run now covers it. Findings 10 and 11 come from a second review of the plan
 and were checked against the logic built here. Findings 12 to 17 come from a review of the
-first whole converter and of its planned repair.
+first whole converter and of its planned repair, and findings 18 to 22 from a review of the
+drawn core and of the model's plan.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +26,9 @@ first whole converter and of its planned repair.
      - OTA offset 1.5 mV or less at 3 sigma, comparator designed to 12 mV, budget 25.8 mV.
        The 4.2·Vos shift of the residue range is reported as untrimmed offset.
      - ``convert.offset_lsb`` on transistors; ``comparator.offset_mv`` over 30 mismatch samples;
-       ``dc_linearity_mismatch``. The model cases with both offsets at their budgets belong to
-       the model, which is not built yet (listed in signoff/pending).
+       ``dc_linearity_mismatch``; tests/test_model_cases.tcl runs the model with the OTA offset
+       as built (3.4 mV) and the comparator's at its 15 mV limit, of opposite signs in both
+       orders (INL 0.81 and −0.76 LSB), and a case beyond the margin that loses codes.
    * - 2
      - Calibration started on a PD edge and summed straight into RADIX. With PD already low at
        reset no calibration ran, a second CAL doubled RADIX, and CAL or PD during a search stored
@@ -64,14 +66,16 @@ first whole converter and of its planned repair.
      - The stopping rule is the specification's and stays. The radix budget is written as
        0.025 % + 0.05 % + 0.01 %.
      - ``convert.radix_error_pct``; ``logic.failures`` recovers radices of 1.86, 1.87, 1.88,
-       1.90, 1.93 and 1.95 within one column.
+       1.90, 1.93 and 1.95 within one column; a model case whose noise makes the four searches
+       disagree (columns 59, 61, 62 and 60) and still meets the row.
    * - 6
      - The first noise figure held only the switches' kT/C. With the OTA's noise in both phases
        it is 220 to 280 µV at 105 °C, leaving the 62 dB stretch row 0 to 1 dB.
      - eats the stretch margin
      - Capacitors scaled by 1.5 (Cf 0.75 pF, Cs 0.675 pF, Ch 1.5 pF) with gm near 450 µS.
-     - ``model.noise_uv`` and ``model.sndr_db``, once the model is built (listed in
-       signoff/pending). The capacitor sizes are in spice/bohrix_core.spice.
+     - ``model.noise_uv`` (an estimate from .noise) and ``model.sndr_db`` at every corner, and a
+       model case with the noise at 105 °C against the 62 dB stretch row. The capacitor sizes
+       are in spice/bohrix_core.spice.
    * - 7
      - The comparator's latch drove the Cs references directly. A decision near threshold at ss
        can arrive after φ2 rises, so a Cs bottom plate could swap between VREFP and VREFN inside
@@ -166,6 +170,51 @@ first whole converter and of its planned repair.
      - blocks function_tt if that option is taken
      - Not taken. The comparator fires after φ1 has closed and behind its own switches.
      - ``residue.bend_mv`` at every corner.
+
+   * - 18
+     - The residue bench read the first residue 15 ns before the clock edge, about 20 ns before
+       Ch captures it on P2E's fall. At ss the amplify phase still moved by up to 2.8 mV in
+       that time, so residue.gain sat about 0.2 % below the gain that the later steps and the
+       estimate use, drove the radix row's miss at ss, and would put a model fed from it two
+       to three columns off the transistors.
+     - blocks radix accuracy and the model's agreement
+     - One definition of the MDAC's gain: the residue is read in the deck at P2E's falling
+       crossing, where Ch captures it, in the residue bench, the convert deck (by .meas, no
+       longer from the 10 ns grid) and the model's step deck. The residue's movement over the
+       last 15 ns before capture is printed. The OTA is unchanged.
+     - ``residue.gain`` and ``residue.settle_mv`` at every corner; ``convert.residue_gain``
+       beside ``convert.radix``, and ``convert.radix_error_pct`` at every corner and on the
+       mismatch samples; the model's ``chord_gain`` and the radix agreement goals.
+   * - 19
+     - INL taken from single noisy conversions of a ramp counts noise as nonlinearity. An ideal
+       12-bit converter with 0.68 LSB of noise gives a median of 3.3 LSB, and a histogram of
+       2,048 sine conversions has half a hit per code.
+     - gives a wrong figure and fails the INL row
+     - INL from code transition levels: a code-density histogram of a ramp at 18 conversions
+       per LSB with the model's noise off, against the line through the first and last
+       transitions. Noise enters SNDR only.
+     - tests/test_model_figures.tcl: an ideal converter with 0.68 LSB of noise gives INL below
+       0.2 LSB, a decoding radix 0.1 % off gives about 2 LSB, a worst value picked in both
+       orders, missing and garbled records fail.
+   * - 20
+     - The planned model fault could not move a model row: a radix pushed out of the table only
+       raises CALFAIL and keeps RADIX inside 1.84 to 1.96, an unsettled step is only a radix
+       change, and a patch to the core's netlist alone never reaches the extracted core that
+       the model's decks simulate.
+     - the fault goes uncaught
+     - The model's decks simulate the extracted core, and the layout script reads its device
+       sizes from the core's netlist, so the fault enters Cf at the size of Cs there and
+       rebuilds the layout (β near 2.0, no redundancy). The model bench prints every figure
+       and calfail when calibration fails.
+     - the ``core_cf_at_cs_size`` fault in signoff/bohrix.toml, caught by ``model.sndr_db``
+       (28.8 dB at tt in a scratch run of the patched copy).
+   * - 21
+     - The logic bench accepts RADIX within one column and codes within 2 LSB, so a search or
+       an encoder one column off passes it.
+     - the logic fault goes uncaught
+     - Exact references in the bench: the search's column from a reference search over the
+       same table, and DOUT from the rounded weighted sum of RAW.
+     - Not built yet: the exact logic bench and its fault are listed in signoff/pending.
 
 As built, the comparator decides on held copies of the OTA outputs, behind switches that the
 phase generator opens after φ1 falls and before CMPCLK rises. Over 30 fixed-seed samples
