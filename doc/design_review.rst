@@ -95,7 +95,8 @@ drawn core and of the model's plan.
        drawn core would never be held to them.
      - blocks the drawn-core requirement
      - The core gets its own configuration of kind analog when it is drawn.
-     - Not built yet: the layout is listed in signoff/pending.
+     - ``signoff run signoff/bohrix_core.toml`` in CI: DRC, LVS, extraction and the residue
+       rows on the extracted core at every corner.
    * - 10
      - START was refused while BUSY was high. A host that raises START every 17 cycles sees its
        second START arrive at the edge that ends cycle 16, so only every second START converts
