@@ -152,4 +152,54 @@ echo "ac $&y1 $&y2"
     list [expr {abs($i1) > 1e-5}] [close_to $i1 $i2] [expr {abs($y1) > 1e-6}] [close_to $y1 $y2]
 } -result {1 1 1 1}
 
+# Under mismatch, 400 merged cells must spread like 400 cells of four separate fingers. A merged
+# device without mult would spread twice as wide, because its one draw keeps a finger's sigma.
+test fingers-mismatch {a merged device keeps the current spread of its separate fingers} -body {
+    lassign [merge four.spice] status text
+    if {$status ne "merged"} { return $text }
+    if {[transistors $text] != 1} { return "[transistors $text] transistors after the merge" }
+    set f [open [file join $cases four.spice]]
+    set original [read $f]
+    close $f
+    regsub -all {\.subckt cell } $text {.subckt merged } text
+    regsub -all {\.ends cell} $text {.ends merged} text
+    set count 400
+    set deck [file join $work mismatch.sp]
+    set f [open $deck w]
+    puts $f "merged fingers under mismatch"
+    puts $f ".lib $kit tt_mm"
+    puts $f ".option seed=1"
+    puts $f $original
+    puts $f $text
+    puts $f "vg g 0 0.9"
+    puts $f "vd d 0 0.9"
+    set prints {}
+    for {set k 0} {$k < $count} {incr k} {
+        puts $f "vf$k d df$k 0"
+        puts $f "xf$k df$k g 0 cell"
+        puts $f "vm$k d dm$k 0"
+        puts $f "xm$k dm$k g 0 merged"
+        lappend prints "print i(vf$k) i(vm$k)"
+    }
+    puts $f ".control\nop\n[join $prints \n]\n.endc\n.end"
+    close $f
+    set status [catch {exec ngspice -b $deck 2>@1} output]
+    if {$status} { return "ngspice: $output" }
+    set spread {}
+    foreach kind {f m} {
+        set values [regexp -all -inline -line "^i\\(v$kind\\d+\\) = (\\S+)\$" $output]
+        set currents {}
+        foreach {line value} $values { lappend currents $value }
+        if {[llength $currents] != $count} { return "[llength $currents] currents of kind $kind" }
+        set mean [expr {[tcl::mathop::+ {*}$currents] / $count}]
+        set square 0.0
+        foreach value $currents { set square [expr {$square + ($value - $mean) ** 2}] }
+        lappend spread [expr {sqrt($square / $count) / abs($mean)}]
+    }
+    lassign $spread fingers merged
+    if {$fingers < 0.01} { return "the fingers spread by [format %.4f $fingers] only: no mismatch" }
+    set ratio [expr {$merged / $fingers}]
+    expr {$ratio > 0.8 && $ratio < 1.25 ? "ok" : "spread ratio [format %.3f $ratio]"}
+} -result ok
+
 cleanupTests
