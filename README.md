@@ -82,17 +82,51 @@ reported radix is 1.84·1.0005^(RADIX/4).
 | bohrix_core | SPICE, layout | spice/bohrix_core.spice, drawn by layout/core.tcl in Magic |
 | bohrix | SPICE | spice/bohrix.spice |
 | bohrix_logic | SystemVerilog | rtl/ (the radix table rtl/bohrix_table.sv is written by scripts/gen_table.tcl) |
+| model | SystemVerilog | model/ (real-number MDAC and comparator around rtl/) |
 
 The transistor benches run the logic through ngspice's d_cosim with Icarus Verilog; it enters
 the analog through XSPICE bridges with set delays and transistor drivers.
 
 The core is drawn: the OTA, the comparator, the switches, the reference select and the MIM
 capacitors, with both input pairs common-centroid and the two halves mirrored about one axis.
-Every bench that instantiates the core simulates its extracted netlist (capacitance only), and
-the bias generator and the phase generator stay schematics. The picture below is drawn by
-scripts/core_layout_png.py from the GDS that `make layout` writes.
+The layout script reads every device size from the core's netlist and the leaf schematics.
+The core's own configuration signs off on Magic's extraction (capacitance only). The
+converter's benches simulate the same extraction with its parallel fingers merged into one
+device each by scripts/merge_fingers.tcl (`make merged`), which keeps every capacitor and cuts
+the core from 247 to 177 transistors. The bias generator and the phase generator stay
+schematics. The picture below is drawn by scripts/core_layout_png.py from the GDS that
+`make layout` writes.
 
 ![bohrix_core layout](doc/img/core_layout.png)
+
+## The model
+
+The model is a real-number description of the MDAC and its comparator
+(model/bohrix_mdac_model.sv) that runs in Icarus around the converter's own logic, so it
+calibrates with the same table, search and encoder as the transistors. Each rising CLK edge
+either samples the input or captures a residue through the cubic amplify transfer of the
+reference bit that the core applies, and the OTA then holds it. Each falling edge is a
+comparator decision on the held value. The first hold after sampling starts from the reset
+outputs and slews and settles; every later step's settling is inside the fitted transfer,
+because the decks read each residue where Ch captures it, at P2E's fall.
+
+The model bench (`make model`, or `signoff sim signoff/bohrix.toml model`) first simulates the
+blocks at the bench's corner, on the extracted core with the bias and phase generators as
+schematics. benches/model_step.sp samples ten inputs from ±0.58 V down to ±1.5 mV, the small
+ones with their first bit forced to the wrong sign inside the redundancy region, and lets each
+convert for six steps. scripts/model_params.tcl fits the sample and hold lines, one cubic
+transfer for each bit, the comparator threshold from the closest decisions either way, and the
+first hold's slew and settling. benches/model_noise.sp runs .noise of the core in its sample,
+hold and amplify configurations, and gives the noise of each step; ngspice's transient is
+noiseless, so the model draws seeded Gaussian noise of that size, and noise_uv is an estimate
+from .noise. The comparator's own noise is not simulated and is set to zero.
+
+scripts/model_run.tcl then wakes and calibrates the model, converts a coherent sine of 4,096
+conversions at 124.45 kHz and −0.5 dBFS with noise, for SNDR from a three-parameter sine fit,
+and a ramp of 18 conversions an LSB without noise, for INL from the code transition levels
+against the line through the first and last transitions. It also solves the worked example
+(codes 01110 and 10001) by bisection of e(β) over 1.5 to 2. When calibration finds no root, it
+still prints every figure, with calfail = 1.
 
 ## Set-up
 
@@ -103,6 +137,7 @@ the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `
 means that everything that failed is on the pending list, signoff/pending.
 
     make typical    # the whole converter on transistors at tt: wake, calibrate, five DC levels, two wakes
+    make model      # block decks and the real-number model at every corner
     make test       # build from source, the project's tests, signoff run on each configuration
 
 `make core` draws the core and runs `signoff run signoff/bohrix_core.toml` (DRC, LVS,
@@ -115,71 +150,64 @@ the logic testbench alone, and `make picture` redraws doc/img/core_layout.png.
 
 ## Results
 
-Converter and core figures are simulated with the extracted core (capacitance only) and the
-bias and phase generators as schematics; nothing comes from the model, which is not built yet.
-Every row comes from `signoff run signoff/bohrix.toml` and `signoff run signoff/bohrix_core.toml`
-on commit 5aeba46 (2026-12-21, the core with its summing-node and output reset), run in the
-work tree; the clean-clone CI run of commit 015201e, with the same circuit, printed the same
-figures. signoff/pending lists every row that is not
-met. The locked limits are in signoff/bohrix.limits.toml and signoff/bohrix_core.limits.toml.
+Every figure below comes from the clean-clone CI run of commit dd5000d on 2026-12-22
+(`bash .ci/run` with the stock ngspice, `signoff run` on both configurations). Transistor rows
+simulate the extracted core, the converter's with merged fingers and the core's own as Magic
+extracts it, with the bias and phase generators as schematics; signoff labels them "on the
+schematic" for that reason. Model rows come from the model bench at the same corner. The
+bohrix_core configuration ends SIGNOFF PASS. The converter's ends SIGNOFF OPEN, through the
+rows of the logic's flow in signoff/pending only. The locked limits are in
+signoff/bohrix.limits.toml and signoff/bohrix_core.limits.toml.
 
-| row | limit | tt | ss | ff | status |
+| row | source | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| DC error against the endpoint line (convert.dc_error_lsb) | ≤ 3 LSB | 0.80 | 0.96 | 0.55 | met |
-| same, two mismatch samples at tt | ≤ 3 LSB | 0.33, 0.34 | | | met |
-| radix estimate (convert.radix) | 1.84 to 1.96 | 1.8970 | 1.8960 | 1.8960 | met |
-| radix against the measured residue gain (convert.radix_error_pct) | ±0.1 % | 0.076 (samples 0.103, 0.095) | 0.230 | 0.089 | unmet at ss and on sample 1, in signoff/pending |
-| wake 1 µs and 0.5 µs after PD release | ±2 LSB | −1, 0 | 0, 0 | 0, 0 | met |
-| analog active power (convert.power_mw) | ≤ 1.0 mW at tt | 0.503 | 0.400 | 0.622 | met |
-| untrimmed offset and gain error, reported | | −1.5 LSB, −0.15 % | −1.0 LSB, −0.12 % | −1.5 LSB, −0.26 % | |
-| core residue gain (residue.gain, locked core row) | 1.84 to 1.96 | 1.8954 | 1.8927 | 1.8940 | met |
-| residue bend (residue.bend_mv, project row) | ≤ 0.6 mV | 0.084 | 0.365 | 0.117 | met |
-| bit-0 against bit-1 chord (residue.chord_mismatch_pct, project row) | ±0.1 % | −0.008 | −0.010 | −0.011 | met |
-| first decisions of the wrong sign (residue.wrong_decisions, project row) | 0 | 0 | 0 | 0 | met |
-| OTA loop phase margin (loop.phase_margin_deg) | ≥ 60° | 84.3 | 90.9 | 81.4 | met |
-| CMFB loop phase margin (loop.cm_phase_margin_deg) | ≥ 45° | 89.4 | 90.3 | 89.9 | met |
-| VCMI buffer phase margin (loop.vcmi_phase_margin_deg) | ≥ 45° | 90.0 | 90.1 | 90.0 | met |
-| power-down current (standby.pd_current_ua) | ≤ 5 µA | 0.95 | 0.85 | 1.27 | met |
-| comparator offset, 30 samples at tt (comparator.offset_mv) | ±15 mV at 3σ | −5.9 to +5.8 | | | met |
-| comparator decision at 1 mV (comparator.decision_ns, project row) | ≤ 5 ns | 1.23 | 2.01 | 0.89 | met |
-| bias reference loop phase margin (startup.bias_phase_margin_deg) | ≥ 45° | 72.5 | 74.9 | 71.3 | met |
-| bias start-up (startup.start_us) | ≤ 1 µs | 0.31 | 0.42 | 0.26 | met |
-| sampling switch on-resistance (tgate.ron_max_ohm, project row) | ≤ 2 kΩ | 593 | 1762 | 293 | met |
-| core area (bohrix_core.area_um2) | | 87,111 µm² (536 × 163 µm) | | | |
+| SNDR near Nyquist (model.sndr_db) | model | ≥ 58 dB (stretch 62) | 64.96 | 63.24 | 63.08 |
+| INL, untrimmed (model.inl_lsb) | model | ±3 LSB | −0.41 | 1.67 | −0.78 |
+| solver example (model.example_radix) | model | 1.722 | 1.7221 | | |
+| input-referred noise (model.noise_uv), estimate from .noise | model | | 205 µV | 162 µV | 253 µV |
+| model radix (model.radix) | model | 1.84 to 1.96 | 1.8970 | 1.8951 | 1.8953 |
+| model against transistor radix (radix_agreement goals) | both | ±0.1 % | 0.000 | 0.050 | 0.038 |
+| DC error against the endpoint line (convert.dc_error_lsb) | extracted | ≤ 3 LSB | 0.80 | 0.84 | 0.89 |
+| same, two mismatch samples at tt | extracted | ≤ 3 LSB | 0.82, 0.34 | | |
+| radix estimate (convert.radix) | extracted | 1.84 to 1.96 | 1.8970 | 1.8960 | 1.8960 |
+| residue gain at capture (convert.residue_gain) | extracted | | 1.8974 | 1.8958 | 1.8955 |
+| radix against the residue gain (convert.radix_error_pct) | extracted | ±0.1 % | −0.021 | 0.010 | 0.026 |
+| same, two mismatch samples at tt | extracted | ±0.1 % | 0.007, −0.001 | | |
+| wake 1 µs and 0.5 µs after PD release | extracted | ±2 LSB | −1, 0 | 0, 0 | 0, 0 |
+| analog active power (convert.power_mw) | extracted | ≤ 1.0 mW at tt | 0.503 | | |
+| untrimmed offset and gain error, reported | extracted | | −1.5 LSB, −0.15 % | −0.5 LSB, −0.15 % | −2.0 LSB, −0.23 % |
+| core residue gain at capture (residue.gain) | extracted | 1.84 to 1.96 | 1.8973 | 1.8971 | 1.8954 |
+| residue movement in the last 15 ns before capture (residue.settle_mv) | extracted | | 1.44 mV | 2.43 mV | 1.02 mV |
+| residue bend (residue.bend_mv, project row) | extracted | ≤ 0.6 mV | 0.081 | 0.293 | 0.101 |
+| bit-0 against bit-1 chord (residue.chord_mismatch_pct, project row) | extracted | ±0.1 % | −0.006 | −0.004 | −0.003 |
+| first decisions of the wrong sign (residue.wrong_decisions, project row) | extracted | 0 | 0 | 0 | 0 |
+| OTA loop phase margin (loop.phase_margin_deg) | schematic | ≥ 60° | 84.3 | 90.9 | 81.4 |
+| CMFB loop phase margin (loop.cm_phase_margin_deg) | schematic | ≥ 45° | 89.4 | 90.3 | 89.9 |
+| VCMI buffer phase margin (loop.vcmi_phase_margin_deg) | schematic | ≥ 45° | 90.0 | 90.1 | 90.0 |
+| power-down current (standby.pd_current_ua) | extracted | ≤ 5 µA | 0.95 | 0.85 | 1.27 |
+| comparator offset, 30 samples at tt (comparator.offset_mv) | schematic | ±15 mV at 3σ | −5.9 to +5.8 | | |
+| comparator decision at 1 mV (comparator.decision_ns, project row) | schematic | ≤ 5 ns | 1.23 | 2.01 | 0.89 |
+| bias reference loop phase margin (startup.bias_phase_margin_deg) | schematic | ≥ 45° | 72.5 | 74.9 | 71.3 |
+| bias start-up (startup.start_us) | schematic | ≤ 1 µs | 0.31 | 0.42 | 0.26 |
+| sampling switch on-resistance (tgate.ron_max_ohm, project row) | schematic | ≤ 2 kΩ | 593 | 1762 | 293 |
+| core area (bohrix_core.area_um2) | layout | | 87,111 µm² (536 × 163 µm) | | |
 
-`signoff run signoff/bohrix_core.toml` on commit 5aeba46 ends SIGNOFF PASS (DRC, LVS, the
-residue rows at every corner and the layout fault); the converter's configuration ends
-SIGNOFF OPEN through the rows in signoff/pending.
+The logic rows (testbench, reset, back-to-back STARTs, PD abort) print 0 failures. The three
+planted faults are caught in the same run: R3 of the bias reference entered as L = 12 fails the
+bias loop's margin, swapped capacitors in the layout fail LVS, and Cf entered at the size of Cs
+fails the model's SNDR (28.6 to 29.4 dB). The logic's OpenROAD flow and the logic fault are not
+built, and the residue bend at one crossed corner misses its row (signoff/pending).
 
-The loop, standby and start-up benches with the lean OTA ran at the nine crossed corners on
-commit 3e71c5e, before the reset (`make crossed`, doc/results/crossed.md): OTA margin 81.4° at
-least, CMFB 88.7°, VCMI 89.6°, bias loop 66.3°, start-up 0.68 µs at most, standby 1.27 µA at
-most. The residue bench ran there again on commit 5aeba46: core gain 1.8797 to 1.8968, no
-wrong decision, and a bend of 0.04 to 0.44 mV at eight crossings but 1.22 mV at ff with high
-passives, 1.98 V and 105 °C, where the first residue bows from the chord of its held values as
-if the OTA's gain fell at the ends of its swing; that miss stands in signoff/pending. The
-convert bench at ss, 1.62 V and 105 °C gave 1.35 LSB of DC error and a radix error of 0.194 %
-on commit 3e71c5e; with the reset, the same bench at ff with high passives gave 1.40 LSB
-and a radix error of 0.448 % (`signoff sim crossed/bohrix_crossed.toml convert --corner
-ff_high_rc`, the circuit of commit 015201e, outside CI and not in doc/results/crossed.md). The switch and comparator benches at
-the crossings are from the run before the lean OTA, which they do not use. Earlier, the
-start-up bench at ss, 1.62 V and 105 °C found the bias reference latched in a high-current
-state, mended with R3 at 120 kΩ (doc/failures.md). signoff labels the converter and core rows
-"on the schematic" because the bias and phase generators in their benches stay schematics;
-the core in them is the extracted netlist.
+The radix rows are met since the residue is read where Ch captures it; the three earlier
+attempts, read 15 ns before the clock edge, are in doc/failures.md. The model's noise spreads
+its four searches over three columns (60, 61, 62 and 61 at tt; 58, 59, 60 and 59 at ss; 58,
+60, 60 and 59 at ff), and their sum lands on the transistors' column 61 at tt and 0.75 to one
+column below their column 60 at ff and ss. In the model, the typical case with the OTA's offset
+as built (3.4 mV) and the comparator's at its 15 mV limit, of opposite signs, gives INL of 0.81
+and −0.76 LSB in either order (tests/test_model_cases.tcl).
 
-Before the reset, the `signoff sim` and `signoff run` runs of commit 3e71c5e gave a DC error
-of 0.47, 1.76 and 1.24 LSB at tt, ss and ff (0.40 and 1.40 on the samples), radix errors of
-0.060, 0.276 and −0.003 % (0.143 and 0.155 % on the samples) and a residue bend of 0.60, 0.53
-and 0.64 mV; the CI run
-of commit ba1d613, before the lean OTA and the symmetric layout, gave a bend of 0.93, 0.95 and
-0.96 mV. On the schematic core the residue bench gave a bend of 0.15, 0.19 and 0.33 mV before
-the reset, and 0.07 mV at tt with it (a scratch run). What the extraction added to the
-summing nodes, what was changed, and why the radix row still misses at ss are in
-doc/failures.md. The redundancy split (OTA and comparator offsets at every corner) is in
-doc/design_review.rst. The logic rows (testbench, reset, back-to-back STARTs, PD abort) print
-0 failures. SNDR, INL, the solver example, the model's radix and the logic's OpenROAD flow
-have no figure yet, because the model and the flow are not built.
+The crossed corners (`make crossed`, outside CI) were last run on commit 5aeba46, before the
+residue was read at capture; doc/results/crossed.md holds them.
 
 The plots doc/img/residue.png and doc/img/wake.png were drawn by `scripts/plots.gp` from a
 convert run of the first converter on 2026-12-20 (schematic, before the comparator's switches),
@@ -187,14 +215,27 @@ and doc/img/core_layout.png by scripts/core_layout_png.py from the GDS of commit
 
 ## Run time
 
-With the lean OTA, one convert run at tt on the extracted core took 46.5 minutes of CPU
-(`signoff sim` on 2026-12-21, commit 3e71c5e), against 68 minutes before and 32 for the
-schematic core; the extracted core has 256 devices instead of 378, and the residue bench at tt
-takes 10.5 minutes instead of 17. The convert bench's time-out stays at 110 minutes. CI runs
-both sign-off configurations at once. The clean-clone run of `bash .ci/run` for commit c5f48d7,
-before the lean OTA, took 79 minutes of wall time and 424 CPU-minutes on 8 cores, past the
-60-minute target, and the run for commit ba1d613 about 85 minutes with other runs on the
-machine. The clean-clone run for commit 316b9ce, with the lean OTA, took 55.8 minutes of wall
-time and 292 CPU-minutes (84 passed, 0 failed, both configurations SIGNOFF OPEN), under the
-60-minute target; niced crossed-corner simulations shared the machine for its first 27
-minutes.
+CPU time is counted with the stock ngspice build that CI runs (FARM_NGSPICE=0). The
+clean-clone CI run of commit dd5000d (`env -u HOME CI=true FARM_NGSPICE=0 bash .ci/run` under
+`/usr/bin/time` on 2026-12-22, on an 8-core machine with no other work on it) took 28.2 minutes
+of wall time and 135.9 CPU-minutes, and ended 206 passed, 0 failed.
+
+Each bench's CPU-minutes, from `signoff sim CONFIG BENCH --corner C -j 1` runs with the stock
+build on the same machine on 2026-12-21 (commits 8357a7c and 08a0985, the circuit of dd5000d):
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| convert | 11.5 | 12.3 | 10.8 |
+| convert, two mismatch samples | 22.3 | | |
+| model (decks, fit and model) | 3.4 | 3.5 | 3.3 |
+| residue (core configuration, Magic's netlist) | 3.4 | 3.5 | 3.1 |
+| comparator (30 samples at tt) | 6.0 | 0.2 | 0.2 |
+| standby | 0.23 | 0.23 | 0.23 |
+| loop, startup, tgate, all three corners | 0.4, 0.6, 0.1 | | |
+
+The project's tests take about 4 CPU-minutes, the model's cases 2.3 of them. A convert run
+spends half of its 192,900 time points in the 43 µs power-on calibration, and most of every
+clock cycle's points within 10 ns of its two edges. This machine ran the unchanged convert deck
+in 14.0 CPU-minutes, where the CI run of the earlier records, on another machine, took about
+45; on that scale the convert run at tt would take about 37 CPU-minutes, over its 20-minute
+budget, and CI about 280. What was tried, and what each attempt gained, is in doc/failures.md.

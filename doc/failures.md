@@ -163,6 +163,44 @@ Each entry is a failure met while building bohrix, with its cause and the fix.
   against 84.0° and 67.2 dB in the CI run of commit ba1d613. The two wider bias branches draw
   16 µA more; the converter's power at tt went from 0.475 to 0.502 mW.
 
+- **The clock edges set the step count.** In a convert run at tt, 510 of the 548 time points
+  of a clock cycle lie within 10 ns of the two clock edges, with steps near 30 ps; the rest of
+  the cycle runs at the 10 ns maximum step. The 43 µs power-on calibration takes half of the
+  run's points and CPU. Scratch copies with an ideal phase generator, an ideal comparator or no
+  pin bridges kept 9,300 to 9,600 accepted points a conversion, so no single block sets the
+  step. The ideal phase generator saved about a fifth of the CPU, through its 89 transistors and
+  a third fewer rejected steps, which bounds what a redrawn generator could give; it was not
+  redrawn.
+- **Per-finger devices of the extracted core, again.** Device evaluation is about 70 % of the
+  stock ngspice build's transient time, and Magic extracts each finger as a device of its own.
+  `make merged` extracts the core and merges parallel fingers into one device with `mult` and
+  `m`, keeping every capacitor (scripts/merge_fingers.tcl, which is tested against the separate
+  fingers' DC current and 1 GHz admittance). The converter's configuration simulates that
+  netlist, and the core's own configuration still signs off on Magic's. The core has 177
+  transistors instead of 247, and a convert run at tt took 11.5 instead of 14.0 CPU-minutes
+  with the stock build (`signoff sim -j 1` runs of commits 8357a7c and a297296 on 2026-12-21),
+  with the same time points and codes. The kit divides its mismatch terms by
+  sqrt(l·w·mult), so one draw keeps the fingers' spread (9.4 % against 8.8 % over 400 cells in
+  the merge's test, 17.2 % without `mult`), but the mismatch samples are new draws: sample 1's
+  untrimmed offset moved from −20.5 to +46.0 LSB, and the DC error at ss and ff moved by about
+  0.3 LSB, the scatter between equivalent netlists on codes near a rounding edge.
+- **XSPICE devices cut trtol to 1.** `.option xtrtol` from 2 to 7 cut the accepted points of the
+  convert run at tt from 192,823 to between 152,833 and 95,366 (6.1 CPU-minutes with the merged
+  core and xtrtol = 7). Each moved the +0.33 V code from 3172 to 3171, whose weighted sum sits at
+  3171.50, and with it dc_error_lsb from 0.80 to 0.34 LSB and both wake figures by one code.
+  Against a reference run at reltol = 1e-4, the held residues of decisions 3 to 6 moved by 110
+  to 950 µV, against 40 to 244 µV at the bench's setting, so trtol stays at 1. A 40 ns maximum
+  step and device bypass moved the same code (bypass also the gain error) and were dropped.
+  A run at reltol = 3e-5 moved the 1 µs wake code against reltol = 1e-4, and two equivalent
+  netlists at ss differ by one code, so no tolerance tried settles the codes that lie on a
+  rounding edge.
+- **The convert run against its CPU budget.** Three attempts (xtrtol, merged fingers, maximum
+  step and bypass) took one convert run at tt from 14.0 to 11.5 CPU-minutes with the stock
+  build on the machine of these runs, which ran the unchanged deck in 14.0 minutes where the
+  CI run of the earlier records took about 45. On that earlier scale the run now takes about
+  37 minutes against the 20-minute budget; only xtrtol above 1 would meet it there, and it
+  fails the reference comparison above.
+
 ## MDAC
 
 - **First-residue bend from the comparator's kick.** The first whole converter missed the DC
@@ -280,3 +318,26 @@ Each entry is a failure met while building bohrix, with its cause and the fix.
   0.68 LSB of input noise gave 0.59 to 0.70 LSB of INL from a code-density histogram at 16 to
   18 hits per code, over three seeds. The model's ramp runs with its noise off, and the ideal
   converter with 0.68 LSB of noise then gives 0.164 LSB, as it does without noise.
+- **The held value follows the last bit.** The model's step deck found that every hold after
+  the first reads the captured residue with a gain of 0.99865 plus ±0.60 mV with the reference
+  bit of that residue (tt), and that the first hold after sampling has a gain of 1.0011. A
+  single hold line fitted to the captured residues left 0.58 mV rms. The model has one hold
+  line, so the fit takes each amplify transfer to the residue as the next hold reads it, and
+  the sample line to the charge as the first hold reads it. What is left is 38 to 155 µV rms
+  at the three corners.
+- **No .noise with KLU.** ngspice stops with "Noise simulation is not (yet) supported with
+  'option KLU'". The noise deck selects the sparse solver after the header.
+- **Floating nodes in a static phase.** The summing nodes and the CMFB node have no DC path
+  when the switches are held. 1e12 H inductors set them at DC without changing any analysed
+  frequency.
+- **Stock ngspice outside signoff.** A scratch run without signoff's .spiceinit stopped at ss
+  with "Fatal: Pclm ... is not positive" in a bias pfet. Scratch runs use the same settings
+  (ng_nomodcheck, ngbehavior=hsa).
+- **Crossings of small steps.** The 20 % and 60 % crossings failed ("out of interval") on small
+  first holds, whose output jumps past them. They are measured only above 0.3 V.
+- **Two chords of the first residue.** The step deck's chord of the first residues captured on
+  Ch's bottom plates, over the input as the first hold reads it, came out at 1.9017 at tt,
+  0.23 % above the residue bench's 1.8973, which reads its input 15 ns before SAMPLE falls and
+  its residue at the outputs. The model's own chord, through its sample, hold and amplify
+  lines, gives 1.8970, so the model bench prints that one as chord_gain and names the other
+  captured_chord_gain. Where the 0.23 % between the two readings comes from was not run down.
