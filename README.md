@@ -218,7 +218,9 @@ and doc/img/core_layout.png by scripts/core_layout_png.py from the GDS of commit
 CPU time is counted with the stock ngspice build that CI runs (FARM_NGSPICE=0). The
 clean-clone CI run of commit dd5000d (`env -u HOME CI=true FARM_NGSPICE=0 bash .ci/run` under
 `/usr/bin/time` on 2026-12-22, on an 8-core machine with no other work on it) took 28.2 minutes
-of wall time and 135.9 CPU-minutes, and ended 206 passed, 0 failed.
+of wall time and 135.9 CPU-minutes, and ended 206 passed, 0 failed. The same run on commit
+911394c, which changed only the documents and the pending list, printed the same figures in
+25.4 minutes of wall time and 122.4 CPU-minutes.
 
 Each bench's CPU-minutes, from `signoff sim CONFIG BENCH --corner C -j 1` runs with the stock
 build on the same machine on 2026-12-21 (commits 8357a7c and 08a0985, the circuit of dd5000d):
