@@ -223,7 +223,9 @@ of wall time and 135.9 CPU-minutes, and ended 206 passed, 0 failed. The same run
 25.4 minutes of wall time and 122.4 CPU-minutes.
 
 Each bench's CPU-minutes, from `signoff sim CONFIG BENCH --corner C -j 1` runs with the stock
-build on the same machine on 2026-12-21 (commits 8357a7c and 08a0985, the circuit of dd5000d):
+build on the same machine on 2026-12-21 and 22: convert, model and standby on commits 8357a7c and
+08a0985, the circuit of dd5000d; residue, comparator, loop, startup and tgate, whose decks and
+netlists that change left alone, on commit a297296:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
