@@ -20,6 +20,13 @@ set benches [lrange $argv 2 end]
 if {$benches eq ""} { set benches $all }
 file mkdir build/signoff/crossed
 
+# the commit each log was run on, marked when the work tree differed from it
+proc revision {} {
+    set commit [exec git rev-parse --short HEAD]
+    if {[exec git status --porcelain --untracked-files=no] ne ""} { append commit " with changes" }
+    return "$commit, [clock format [clock seconds] -format %Y-%m-%d -gmt 1]"
+}
+
 set failed 0
 foreach item $benches {
     lassign [split $item @] bench at
@@ -41,7 +48,7 @@ foreach item $benches {
     set minutes [expr {([clock seconds] - $started) / 60.0}]
     if {$status} { incr failed }
     set f [open build/signoff/crossed/$tag.log w]
-    puts $f [list [lrange $command 0 end-2] $status $minutes]
+    puts $f [list [lrange $command 0 end-2] $status $minutes [revision]]
     puts $f [string trim $output]
     close $f
 }
@@ -66,11 +73,12 @@ foreach bench $all {
     }
     foreach path $paths {
         set log [open $path]
-        lassign [gets $log] command status minutes
+        lassign [gets $log] command status minutes revision
         set output [read $log]
         close $log
         puts $f ""
-        puts $f "`$command` ran for [format %.0f $minutes] minutes and exited with status $status."
+        puts $f "`$command` ran on commit $revision for [format %.0f $minutes] minutes and exited"
+        puts $f "with status $status."
         puts $f ""
         puts $f "```"
         puts $f [string trim $output]
