@@ -6,8 +6,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set work [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $root build logic]}]
 file mkdir $work
 
-set sources [list tests/logic/tb_bohrix_logic.sv rtl/bohrix_logic.sv rtl/bohrix_sync.sv \
-                 rtl/bohrix_weigh.sv rtl/bohrix_table.sv]
+set sources [list tests/logic/tb_bohrix_logic.sv model/bohrix_mdac_model.sv rtl/bohrix_logic.sv \
+                 rtl/bohrix_sync.sv rtl/bohrix_weigh.sv rtl/bohrix_table.sv]
 set paths {}
 foreach source $sources { lappend paths [file join $root $source] }
 
@@ -22,8 +22,8 @@ if {[catch {exec vvp -n $image 2>@1} output]} {
 }
 puts $output
 
-# both figures must come from the bench itself
-foreach name {failures reset_unknowns} {
+# the rows' figures must come from the bench itself
+foreach name {failures reset_unknowns back_to_back_failures abort_failures} {
     if {![regexp -line "^$name = (\\d+)$" $output]} {
         puts stderr "logic bench: the testbench printed no $name"
         exit 1
