@@ -125,7 +125,8 @@ module bohrix_logic (
     end
   end
 
-  assign busy     = conv_on || enc_pending || (cal_state != CAL_IDLE) || !radix_loaded;
+  // cal_go keeps BUSY high in the cycle between a calibration and a second one requested during it
+  assign busy     = conv_on || enc_pending || (cal_state != CAL_IDLE) || !radix_loaded || cal_go;
 
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin

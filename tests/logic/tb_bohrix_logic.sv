@@ -230,8 +230,10 @@ module tb_bohrix_logic;
   always @(posedge clk) begin
     #0.5;
 
-    // a calibration ends when BUSY falls
-    if (busy_before && !busy) begin
+    // a calibration ends when BUSY falls, or when the next one samples without BUSY falling
+    if (sample && calshort && result_due) begin
+      calibration_checked();
+    end else if (busy_before && !busy) begin
       if (result_due)
         calibration_checked();
       else
@@ -276,13 +278,15 @@ module tb_bohrix_logic;
     check(!busy, "BUSY falls");
   endtask
 
-  // BUSY falls for a cycle between two calibrations, so wait_idle alone would stop at the first
-  task automatic wait_results(input int count, input int limit);
+  // waits for the reference results of calibrations and counts the cycles with BUSY low before
+  task automatic wait_results(input int count, input int limit, output int busy_low);
     int n;
     n = 0;
+    busy_low = 0;
     while (radix_references < count && n < limit) begin
       cycles(1);
       n++;
+      if (!busy && radix_references < count) busy_low++;
     end
   endtask
 
@@ -481,7 +485,7 @@ module tb_bohrix_logic;
 
     // two CALs back to back never add to the old value
     begin
-      int references;
+      int references, busy_low;
       references = radix_references;
       set_mdac(1.88, 0.0);
       cal = 1'b1;
@@ -491,9 +495,10 @@ module tb_bohrix_logic;
       cal = 1'b1;
       cycles(3);
       cal = 1'b0;
-      wait_results(references + 2, 800);
+      wait_results(references + 2, 800, busy_low);
       wait_idle(40);
       check(radix_references == references + 2, "both calibrations held against the reference");
+      check(busy_low == 0, $sformatf("BUSY low for %0d cycles between two calibrations", busy_low));
       check(radix >= 4 * column(1.88) - 4 && radix <= 4 * column(1.88) + 4,
             $sformatf("RADIX %0d after two CALs", radix));
     end

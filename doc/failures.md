@@ -24,6 +24,14 @@ Each entry is a failure met while building bohrix, with its cause and the fix.
   differential after a zero input). FORCE and FBIT are now retimed to the falling CLK edge and
   stay still while P2 is high; SAMPLE and CALSHORT were already latched in the phase generator.
 
+- **BUSY low between two calibrations.** A CAL that arrived during a calibration was served
+  directly after it, and BUSY fell for one cycle in between. A host that waits for BUSY to fall
+  could then send a START, which the synchroniser delivers after the second calibration has
+  begun, so the START was dropped and no DONE came. The exact logic bench found it, because its
+  two-CAL case had to wait for a second result after BUSY had fallen. BUSY now also covers the
+  cycle in which a calibration is started, and the bench fails on any BUSY-low cycle before
+  both results.
+
 ## Bias generator
 
 - **Headroom.** The two-transistor VGS/R reference, with M1 at the current density where its

@@ -1,0 +1,150 @@
+# bohrix datasheet
+
+bohrix is a 12-bit analog-to-digital converter hard macro for SKY130. It converts a 1.2 Vpp
+differential input about 0.9 V at up to 250 kS/s from a 4.25 MHz clock and a 1.8 V supply. The
+converter is cyclic. One MDAC with a gain near 1.9 resolves one raw bit per clock cycle, and
+16 raw bits are weighed and rounded to a 12-bit offset-binary code. Because the radix is below
+2, every decision has redundancy, so a comparator offset of a few percent of full scale costs
+no accuracy. The radix itself is never trimmed. After power-on, and on request, the macro
+measures it by β-expansion self-estimation and weighs the bits with what it measured.
+
+The macro was designed for the multiplexed resistive-bridge channels of a sensor chip, which
+powers it down between bursts. It draws about 1 µA in power-down and is back to full accuracy
+0.5 µs after PD is released.
+
+```
+              VINP VINN   VREFP VREFN VCM
+                 |    |      |     |    |
+   +-------------v----v------v-----v----v-----------------+
+   |  TG sampling --> Ch ----> OTA (folded cascode, SC    |
+   |                 Cs/Cf      CMFB) ---> StrongARM      |   analog core
+   |  bias (PD, start-up)       phase generator           |   (AVDD, AVSS)
+   +------------------------^------------------------|----+
+                            | SAMPLE CALSHORT FORCE  | comp
+                            | FBIT                   v
+   +------------------------+-----------------------------+
+   |  sequencer, radix table (16 x 128 words), search,    |   logic
+   |  RADIX register, encoder                             |   (DVDD, DVSS)
+   +------------------------------------------------------+
+     CLK RST_N PD START CAL      DOUT DONE BUSY RAW RADIX CALFAIL
+```
+
+## Operation
+
+A conversion takes 17 clock cycles. In cycle 0 the input is sampled onto the hold capacitor
+Ch. In each of cycles 1 to 16 the OTA holds the last residue, the comparator decides its sign,
+and the MDAC forms the next residue
+
+    V(L+1) = β·V(L) − (β − 1)·(2·b(L) − 1)·Vref,    Vref = 0.6 V
+
+with β set by the ratio Cs:Cf = 0.9:1 and the OTA's finite gain. The logic then weighs the raw
+bits b(1) to b(16) with the table column k nearest the measured radix,
+
+    x = Σ b(L)·(β(k) − 1)/β(k)^L,    β(k) = 1.84·1.0005^k,    k = 0 to 127,
+
+and DOUT is x rounded to 12 bits and limited to 0 to 4095. The transfer of one step is shown
+below for the extracted core at tt, with the ideal lines for β = 1.9.
+
+![Residue transfer](img/residue_transfer.png)
+
+Self-estimation shorts the input to VCM and converts twice, with the first bit forced to 0 and
+then to 1. Both raw codes stand for the same input, so the column where their weighted
+difference e(k) changes sign is the radix. A binary search over the 128 columns finds it in
+seven halvings and keeps the member of the last bracket with the smaller |e(k)|. Four searches
+are summed into RADIX, and the reported estimate is 1.84·1.0005^(RADIX/4). If e(0) and e(127)
+have the same sign, the search has no root. CALFAIL is then set and RADIX keeps its old value.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| AVDD, AVSS | supply | analog supply, 1.62 V to 1.98 V |
+| DVDD, DVSS | supply | logic supply; must stay on in power-down, because RADIX is held there |
+| VINP, VINN | input | analog input, 0.9 V ± 0.3 V each, 1.2 Vpp differential full scale |
+| VREFP, VREFN, VCM | input | references, 1.2 V, 0.6 V and 0.9 V, each decoupled by 21 pF inside the macro |
+| CLK | input | 4.25 MHz, 50 % duty cycle |
+| RST_N | input | asynchronous reset of the logic, active low, released synchronously |
+| PD | input | high powers the analog blocks down and aborts a conversion or a calibration |
+| START | input | a rising edge starts a conversion |
+| CAL | input | a rising edge requests a calibration |
+| DOUT[11:0] | output | offset-binary code, held until the next conversion ends |
+| DONE | output | high for one CLK cycle when DOUT is new |
+| BUSY | output | high during a conversion or a calibration, and until the first calibration has loaded RADIX |
+| RAW[15:0] | output | raw bits of the last conversion, first bit in RAW[15] |
+| RADIX[8:0] | output | sum of the four search results; the radix is 1.84·1.0005^(RADIX/4) |
+| CALFAIL | output | high when the last calibration found no root and kept RADIX |
+
+PD, START and CAL are synchronised to CLK inside the macro and can change at any time. Every
+output changes on a rising CLK edge.
+
+## Timing
+
+| parameter | value | note |
+|---|---|---|
+| clock | 4.25 MHz | 235.3 ns period |
+| conversion | 17 cycles | 250 kS/s |
+| START to sampling | 2 to 3 cycles | two-stage synchroniser, then the edge is seen |
+| sampling to DONE | 18 cycles | 16 bit cycles and one cycle of encoding |
+| START repeat | every 17 cycles | a START seen in the last cycle of a conversion starts the next one directly |
+| calibration, from CAL | 184 cycles, 43.2 µs | four searches of 45 cycles, plus the synchroniser |
+| power-on calibration, from PD low after reset | 191 cycles, 44.9 µs | includes the 8-cycle wake wait |
+| wake from PD | 0.5 µs | a conversion started then is within 2 LSB of the settled code |
+
+The cycle counts were read from an Icarus simulation of the logic with a START edge a quarter
+cycle after a rising CLK edge. BUSY stays high after reset until the power-on calibration has
+loaded RADIX, and a START is ignored while BUSY or PD is high. A CAL that arrives while PD is
+high is remembered and served eight cycles after PD falls. PD during a calibration aborts it,
+keeps RADIX, and leaves the request pending for the next wake. PD during a conversion aborts
+it without DONE, and DOUT and RAW keep the last result.
+
+The plot below shows two 5 µs power-downs from the convert bench at tt on the extracted core.
+The conversion started 0.5 µs after the second release gives the settled code.
+
+![Wake from power-down](img/wake.png)
+
+## Performance
+
+@RESULTS@
+
+## Operating conditions
+
+| parameter | min | typical | max |
+|---|---|---|---|
+| AVDD, DVDD | 1.62 V | 1.8 V | 1.98 V |
+| junction temperature | −40 °C | 27 °C | 105 °C |
+| clock frequency | | 4.25 MHz | 4.25 MHz |
+| input common mode | | 0.9 V | |
+| input, each side | 0.6 V | | 1.2 V |
+| reference source impedance (as simulated) | | 100 Ω | |
+| signal source (as simulated) | | 1 kΩ and 5 pF each side | |
+
+The corners simulated are tt (1.8 V, 27 °C, typical passives), ss (1.62 V, −40 °C, high
+resistance and capacitance) and ff (1.98 V, 105 °C, low resistance and capacitance).
+
+## Power and area
+
+| item | value | source |
+|---|---|---|
+| analog active power at tt | @POWER@ | extracted core, convert bench |
+| analog power-down current | @PDCURRENT@ | extracted core, standby bench |
+| logic power | @LOGICPOWER@ | OpenROAD flow |
+| analog core area | 87,111 µm² (536 × 163 µm) | layout |
+| logic area | @LOGICAREA@ | OpenROAD flow |
+
+![Analog core layout](img/core_layout.png)
+
+![Logic layout](img/logic_layout.png)
+
+## Linearity and spectrum
+
+The model is a real-number description of the MDAC and the comparator that runs around the
+macro's own logic. Its gains, offsets, settling and noise come from block simulations of the
+extracted core at the same corner. The curves below are from the model at tt.
+
+![INL](img/inl.png)
+
+![Output spectrum](img/spectrum.png)
+
+## Known limits
+
+@LIMITS@
