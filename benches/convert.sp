@@ -80,7 +80,7 @@ xdut avdd 0 dvdd 0 vinp vinn vrefp vrefn vcm clk rst_n pd start cal
 
 .control
 set num_threads=1
-save xdut.sample done busy calfail dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 raw15 raw14 raw13 raw12 raw11 raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0 radix8 radix7 radix6 radix5 radix4 radix3 radix2 radix1 radix0 vinp vinn
+save xdut.sample done busy calfail dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 raw15 raw14 raw13 raw12 raw11 raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0 radix8 radix7 radix6 radix5 radix4 radix3 radix2 radix1 radix0 vinp vinn pd
 + xdut.xcore.chbp xdut.xcore.chbn xdut.xcore.outp xdut.xcore.outn
 + xdut.p2e dvdd avdd
 + vavdd#branch vrefp#branch vrefn#branch vvcm#branch
@@ -142,12 +142,13 @@ let v_vrefn = @vrefn[dc]
 let v_vcm = @vvcm[dc]
 print v_avdd i_avdd v_vrefp i_vrefp v_vrefn i_vrefn v_vcm i_vcm > convert_power.txt
 
-* pins on the 10 ns grid
+* pins and the OTA output on the 10 ns grid
 let vin = v(vinp) - v(vinn)
-linearize xdut.sample done busy calfail dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 raw15 raw14 raw13 raw12 raw11 raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0 radix8 radix7 radix6 radix5 radix4 radix3 radix2 radix1 radix0 vin
+let vout = v(xdut.xcore.outp) - v(xdut.xcore.outn)
+linearize xdut.sample done busy calfail dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 raw15 raw14 raw13 raw12 raw11 raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0 radix8 radix7 radix6 radix5 radix4 radix3 radix2 radix1 radix0 vin vout pd
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata convert.dat xdut.sample done busy calfail dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 raw15 raw14 raw13 raw12 raw11 raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0 radix8 radix7 radix6 radix5 radix4 radix3 radix2 radix1 radix0 vin
+wrdata convert.dat xdut.sample done busy calfail dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 raw15 raw14 raw13 raw12 raw11 raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0 radix8 radix7 radix6 radix5 radix4 radix3 radix2 radix1 radix0 vin vout pd
 .endc
 .end
