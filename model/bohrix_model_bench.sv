@@ -19,6 +19,13 @@ module bohrix_model_bench;
   localparam real RAMP_STEP        = LSB / 18.0;
   localparam int  RAMP_CONVERSIONS = 4096 * 18 * 21 / 20;
 
+  // DC levels from 1.1 to 1.5 times full scale, each sign in turn, a few conversions a level
+  localparam real OVER_FIRST       = 1.1;
+  localparam real OVER_STEP        = 0.1;
+  localparam int  OVER_LEVELS      = 5;
+  localparam int  OVER_REPEATS     = 4;
+  localparam int  OVER_CONVERSIONS = 2 * OVER_LEVELS * OVER_REPEATS;
+
   localparam int CALIBRATION_CYCLES = 2000;
 
   logic        clk = 1'b0, rst_n = 1'b1, pd = 1'b1, start = 1'b0, cal = 1'b0;
@@ -63,20 +70,37 @@ module bohrix_model_bench;
   end
 
   // stimulus of the conversion being sampled, and its code when DONE comes
-  logic recording = 1'b0, sine_record = 1'b0;
-  int   index = 0, written = 0;
+  typedef enum {SINE, RAMP, OVER} record_kind;
+  record_kind kind = SINE;
+  logic       recording = 1'b0;
+  int         index = 0, written = 0;
+  real        over_inputs [OVER_CONVERSIONS];
+
+  function automatic real over_input(input int n);
+    real level;
+    level = (OVER_FIRST + OVER_STEP * (n / (2 * OVER_REPEATS))) * FULL_SCALE;
+    return ((n / OVER_REPEATS) % 2) ? -level : level;
+  endfunction
 
   always @(negedge clk)
     if (recording && sample && !calshort) begin
-      vin = sine_record
-          ? SINE_AMPLITUDE * $sin(2.0 * PI * SINE_CYCLES * index / SINE_CONVERSIONS + SINE_PHASE)
-          : RAMP_START + index * RAMP_STEP;
+      case (kind)
+        SINE: vin = SINE_AMPLITUDE * $sin(2.0 * PI * SINE_CYCLES * index / SINE_CONVERSIONS + SINE_PHASE);
+        RAMP: vin = RAMP_START + index * RAMP_STEP;
+        OVER: begin
+          vin = over_input(index);
+          over_inputs[index] = vin;
+        end
+      endcase
       index++;
     end
 
   always @(posedge clk)
     if (recording && done) begin
-      $fdisplay(code_file, "%0d", dout);
+      if (kind == OVER)
+        $fdisplay(code_file, "%.6f %0d", over_inputs[written], dout);
+      else
+        $fdisplay(code_file, "%0d", dout);
       written++;
     end
 
@@ -162,7 +186,7 @@ module bohrix_model_bench;
     $fdisplay(code_file, "sine conversions %0d cycles %0d amplitude %.6f", SINE_CONVERSIONS,
               SINE_CYCLES, SINE_AMPLITUDE);
     noise_on = 1'b1;
-    sine_record = 1'b1;
+    kind = SINE;
     convert_record(SINE_CONVERSIONS);
     $fclose(code_file);
 
@@ -170,8 +194,16 @@ module bohrix_model_bench;
     $fdisplay(code_file, "ramp conversions %0d start %.9f step %.9e", RAMP_CONVERSIONS,
               RAMP_START, RAMP_STEP);
     noise_on = 1'b0;
-    sine_record = 1'b0;
+    kind = RAMP;
     convert_record(RAMP_CONVERSIONS);
+    $fclose(code_file);
+
+    // with noise, as a user would meet an overload
+    open_record("model_overrange.txt", code_file);
+    $fdisplay(code_file, "overrange conversions %0d full_scale %.6f", OVER_CONVERSIONS, FULL_SCALE);
+    noise_on = 1'b1;
+    kind = OVER;
+    convert_record(OVER_CONVERSIONS);
     $fclose(code_file);
 
     $finish;

@@ -1,4 +1,5 @@
-# Measurements of the real-number model: parameter file, records, SNDR, INL and the radix solver.
+# Measurements of the real-number model: parameter file, records, SNDR, INL, spectrum, overload
+# and the radix solver.
 
 namespace eval model {
     variable full_scale 0.6
@@ -249,20 +250,197 @@ proc model::linearity {levels} {
     set worst 0.0
     set high 0.0
     set low 0.0
+    set profile {}
     set k 0
     foreach level $levels {
         set inl [expr {($level - $first) / $width - $k}]
         if {abs($inl) > abs($worst)} { set worst $inl }
         if {$inl > $high} { set high $inl }
         if {$inl < $low} { set low $inl }
+        lappend profile $inl
         incr k
     }
     set ideal [expr {2.0 * $full_scale / $code_count}]
     return [dict create \
-        inl_lsb $worst inl_max_lsb $high inl_min_lsb $low \
+        inl_lsb $worst inl_max_lsb $high inl_min_lsb $low profile $profile \
         offset_lsb [expr {0.5 + (0.0 - $first) / $width - $code_count / 2}] \
         gain_error_pct [expr {100.0 * ($ideal / $width - 1.0)}] \
         lsb_uv [expr {1e6 * $width}]]
+}
+
+# INL of each transition, k from 1 to 4095, where the code changes from k - 1 to k
+proc model::write_inl {path profile} {
+    variable code_count
+    if {[llength $profile] != $code_count - 1} {
+        error "an INL profile of [llength $profile] transitions, not [expr {$code_count - 1}]"
+    }
+    set lines [list "# transition k from code k-1 to k, INL against the endpoint line (LSB)"]
+    set k 0
+    foreach inl $profile {
+        if {![finite $inl]} { error "INL '$inl' of transition [expr {$k + 1}] is not a number" }
+        lappend lines [format "%d %.4f" [incr k] $inl]
+    }
+    set f [open $path w]
+    puts $f [join $lines \n]
+    close $f
+}
+
+# Spectrum of a coherent record in dBFS, bins 1 to N/2, without a window because a coherent
+# tone falls on one bin. 0 dBFS is a sine from code 0 to code 4096, so its amplitude is half
+# the code range.
+proc model::spectrum {codes} {
+    variable code_count
+    set count [llength $codes]
+    if {$count < 16 || ($count & ($count - 1)) != 0} {
+        error "a spectrum needs a power of 2 of at least 16 codes, not $count"
+    }
+    foreach code $codes {
+        if {![finite $code]} { error "'$code' in the record is not a number" }
+    }
+    lassign [fft $codes] re im
+    set full [expr {$code_count / 2.0}]
+    set levels {}
+    for {set k 1} {$k <= $count / 2} {incr k} {
+        set magnitude [expr {hypot([lindex $re $k], [lindex $im $k])}]
+        set amplitude [expr {($k == $count / 2 ? 1.0 : 2.0) * $magnitude / $count}]
+        lappend levels [expr {$amplitude > 0.0 ? 20.0 * log10($amplitude / $full) : -300.0}]
+    }
+    return $levels
+}
+
+# iterative radix-2 FFT of real values, returning the real and imaginary parts
+proc model::fft {values} {
+    set n [llength $values]
+    set bits 0
+    while {(1 << $bits) < $n} { incr bits }
+
+    # bit-reversed order
+    set re [lrepeat $n 0.0]
+    set im [lrepeat $n 0.0]
+    for {set i 0} {$i < $n} {incr i} {
+        set j 0
+        for {set b 0} {$b < $bits} {incr b} {
+            set j [expr {($j << 1) | (($i >> $b) & 1)}]
+        }
+        lset re $j [expr {double([lindex $values $i])}]
+    }
+
+    # butterflies
+    for {set size 2} {$size <= $n} {set size [expr {2 * $size}]} {
+        set half [expr {$size / 2}]
+        set angle [expr {-2.0 * acos(-1.0) / $size}]
+        for {set m 0} {$m < $half} {incr m} {
+            set wr [expr {cos($angle * $m)}]
+            set wi [expr {sin($angle * $m)}]
+            for {set i $m} {$i < $n} {incr i $size} {
+                set j [expr {$i + $half}]
+                set xr [lindex $re $j]
+                set xi [lindex $im $j]
+                set tr [expr {$wr * $xr - $wi * $xi}]
+                set ti [expr {$wr * $xi + $wi * $xr}]
+                set ur [lindex $re $i]
+                set ui [lindex $im $i]
+                lset re $i [expr {$ur + $tr}]
+                lset im $i [expr {$ui + $ti}]
+                lset re $j [expr {$ur - $tr}]
+                lset im $j [expr {$ui - $ti}]
+            }
+        }
+    }
+    return [list $re $im]
+}
+
+proc model::write_spectrum {path levels rate} {
+    set count [expr {2 * [llength $levels]}]
+    set lines [list "# bin, frequency (kHz) at [format %g [expr {$rate / 1e3}]] kS/s, level (dBFS)"]
+    set k 0
+    foreach level $levels {
+        incr k
+        lappend lines [format "%d %.4f %.3f" $k [expr {$k * $rate / $count / 1e3}] $level]
+    }
+    set f [open $path w]
+    puts $f [join $lines \n]
+    close $f
+}
+
+# over-range record: a header, then one input in volts and its code a line, every input beyond
+# full scale
+proc model::read_overrange {path} {
+    variable code_count
+    set lines [read_lines $path "overrange record"]
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lindex $header 0] ne "overrange" || [llength $header] % 2 != 1} {
+        error "$path does not start with an overrange header"
+    }
+    set record [lrange $header 1 end]
+    foreach key {conversions full_scale} {
+        if {![dict exists $record $key] || ![finite [dict get $record $key]]} {
+            error "the header of $path has no number for $key"
+        }
+    }
+    set full_scale [dict get $record full_scale]
+    if {$full_scale <= 0.0} { error "full scale $full_scale in $path is not above 0" }
+    set conversions {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} continue
+        lassign $fields input code
+        if {[llength $fields] != 2 || ![finite $input] || ![string is integer -strict $code]
+                || $code < 0 || $code >= $code_count} {
+            error "line $number of $path is '[string trim $line]', not an input and a code"
+        }
+        if {abs($input) <= $full_scale} {
+            error "line $number of $path holds $input V, inside full scale"
+        }
+        lappend conversions [list $input $code]
+    }
+    set count [dict get $record conversions]
+    if {[llength $conversions] != $count} {
+        error "$path holds [llength $conversions] conversions of $count"
+    }
+    dict set record inputs $conversions
+    return $record
+}
+
+# Overload figures for each sign: the code furthest from its end code, how many conversions
+# fell back from it, and the largest input in full scales up to which every conversion of that
+# sign read its end code (1 when the smallest overload already falls back).
+proc model::overrange {inputs full_scale} {
+    variable code_count
+    set ends [dict create high [expr {$code_count - 1}] low 0]
+    foreach side {high low} {
+        set sizes($side) {}
+        set fold($side) {}
+        set codes($side) {}
+    }
+    foreach pair $inputs {
+        lassign $pair input code
+        set side [expr {$input > 0 ? "high" : "low"}]
+        set size [expr {abs($input) / $full_scale}]
+        lappend sizes($side) $size
+        lappend codes($side) $code
+        if {$code != [dict get $ends $side]} { lappend fold($side) $size }
+    }
+
+    set result [dict create foldbacks [expr {[llength $fold(high)] + [llength $fold(low)]}]]
+    foreach side {high low} {
+        if {![llength $sizes($side)]} { error "the over-range record holds no $side input" }
+        if {[llength $fold($side)]} {
+            set first [tcl::mathfunc::min {*}$fold($side)]
+            set clean 1.0
+            foreach size $sizes($side) {
+                if {$size < $first && $size > $clean} { set clean $size }
+            }
+        } else {
+            set clean [tcl::mathfunc::max {*}$sizes($side)]
+        }
+        dict set result ${side}_saturated_fs $clean
+    }
+    dict set result high_min_code [tcl::mathfunc::min {*}$codes(high)]
+    dict set result low_max_code [tcl::mathfunc::max {*}$codes(low)]
+    return $result
 }
 
 # codes that a ramp never read between the end codes

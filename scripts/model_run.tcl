@@ -21,7 +21,8 @@ lassign $argv parameter_file folder
 set parameters [checked {model::read_parameters $parameter_file}]
 set folder [file normalize $folder]
 checked {file mkdir $folder}
-set records {model_calibration.txt model_sine.txt model_ramp.txt}
+set records {model_calibration.txt model_sine.txt model_ramp.txt model_overrange.txt
+             model_inl.txt model_spectrum.txt}
 foreach record $records { file delete [file join $folder $record] }
 
 # compile the model with the converter's logic
@@ -47,11 +48,18 @@ if {[catch {exec vvp -n $image {*}$arguments 2>@1} message]} {
 set calibration [checked {model::read_calibration [file join $folder model_calibration.txt]}]
 set sine [checked {model::read_codes [file join $folder model_sine.txt] sine {conversions cycles amplitude}}]
 set ramp [checked {model::read_codes [file join $folder model_ramp.txt] ramp {conversions start step}}]
+set overload [checked {model::read_overrange [file join $folder model_overrange.txt]}]
 
 # SNDR of the sine with noise, INL of the ramp without
 set sndr [checked {model::sndr [dict get $sine codes] [dict get $sine cycles]}]
 set levels [checked {model::transitions [dict get $ramp codes] [dict get $ramp start] [dict get $ramp step]}]
 set linearity [checked {model::linearity $levels}]
+set overrange [checked {model::overrange [dict get $overload inputs] [dict get $overload full_scale]}]
+
+# per-transition INL and the sine's spectrum for the datasheet, at 250 kS/s
+checked {model::write_inl [file join $folder model_inl.txt] [dict get $linearity profile]}
+set spectrum [checked {model::spectrum [dict get $sine codes]}]
+checked {model::write_spectrum [file join $folder model_spectrum.txt] $spectrum [expr {4.25e6 / 17}]}
 
 # radix estimate against the chord of the +0.02 V and +0.55 V first residues, as the convert
 # bench measures it; step_gain is the small-signal gain at a held value of 0
@@ -87,3 +95,9 @@ foreach name {inl_max_lsb inl_min_lsb offset_lsb gain_error_pct} {
     puts [format "$name = %.3f" [dict get $linearity $name]]
 }
 puts "missing_codes = [model::missing_codes [dict get $ramp codes]]"
+foreach name {high_min_code low_max_code foldbacks} {
+    puts "overrange_$name = [dict get $overrange $name]"
+}
+foreach name {high_saturated_fs low_saturated_fs} {
+    puts [format "overrange_$name = %.2f" [dict get $overrange $name]]
+}

@@ -109,6 +109,25 @@ test ideal-figures {SNDR of an ideal 12-bit converter, no INL, offset or gain er
         [within ideal offset_lsb -0.2 0.2] [within ideal gain_error_pct -0.05 0.05]
 } -result {1 1 1 1}
 
+test ideal-overrange {an ideal converter reads its end codes up to 1.5 times full scale} -body {
+    list [figure ideal overrange_high_min_code] [figure ideal overrange_low_max_code] \
+        [figure ideal overrange_foldbacks] [figure ideal overrange_high_saturated_fs] \
+        [figure ideal overrange_low_saturated_fs]
+} -result {4095 0 0 1.50 1.50}
+
+test ideal-records {the INL and spectrum files of the ideal converter} -body {
+    case ideal
+    set folder [file join $work ideal]
+    set f [open [file join $folder model_inl.txt]]
+    set inl [split [string trim [read $f]] \n]
+    close $f
+    set f [open [file join $folder model_spectrum.txt]]
+    set spectrum [split [string trim [read $f]] \n]
+    close $f
+    list [llength $inl] [llength $spectrum] [lrange [lindex $spectrum 2039] 0 1] \
+        [expr {abs([lindex $spectrum 2039 2] + 0.5) < 0.05}]
+} -result {4096 2049 {2039 124.4507} 1}
+
 test solver-example {the worked example inside the specification's row} -body {
     list [within ideal example_radix 1.7215 1.7225] [within ideal solver_radix 1.8995 1.9001]
 } -result {1 1}

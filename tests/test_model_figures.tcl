@@ -180,6 +180,184 @@ test missing-codes {codes a ramp never read} -body {
     model::missing_codes [lsearch -all -inline -not -exact [ramp_ideal $ramp] 1234]
 } -result 1
 
+# per-transition INL file
+proc read_back {path} {
+    set f [open $path]
+    set lines [split [string trim [read $f]] \n]
+    close $f
+    return $lines
+}
+
+test inl-file-bumps {the profile of two bumps, each at its own transition} -body {
+    set profile [dict get [linearity_of [ramp_bumped $ramp {1000 2.5 3000 -1.5}]] profile]
+    set path [file join $work inl_bumps.txt]
+    model::write_inl $path $profile
+    set lines [read_back $path]
+    lassign [lindex $lines 1000] k1 inl1
+    lassign [lindex $lines 3000] k3 inl3
+    list [llength $lines] $k1 [near $inl1 2.5 0.1] $k3 [near $inl3 -1.5 0.1]
+} -result {4096 1000 1 3000 1}
+
+test inl-file-index {transition k is written on its own line} -body {
+    set profile [lrepeat 4095 0.0]
+    lset profile 6 1.25
+    set path [file join $work inl_index.txt]
+    model::write_inl $path $profile
+    lrange [read_back $path] 6 8
+} -result {{6 0.0000} {7 1.2500} {8 0.0000}}
+
+test inl-file-short {a profile of 4094 transitions fails} -body {
+    model::write_inl [file join $work inl_short.txt] [lrepeat 4094 0.0]
+} -returnCodes error -result {an INL profile of 4094 transitions, not 4095}
+
+test inl-file-garbled {a word in the profile fails} -body {
+    set profile [lrepeat 4095 0.0]
+    lset profile 9 high
+    model::write_inl [file join $work inl_garbled.txt] $profile
+} -returnCodes error -result {INL 'high' of transition 10 is not a number}
+
+# spectrum: 0 dBFS is a sine of 0.6 V, from code 0 to 4096
+proc peak {levels} {
+    set best 0
+    set k 0
+    foreach level $levels {
+        if {$level > [lindex $levels $best]} { set best $k }
+        incr k
+    }
+    list [expr {$best + 1}] [format %.2f [lindex $levels $best]]
+}
+
+test spectrum-tone {the model bench's sine: bin 2039 at -0.5 dBFS} -body {
+    peak [model::spectrum $sine_ideal]
+} -result {2039 -0.50}
+
+test spectrum-half {a sine of 0.3 V at bin 100: 6 dB lower} -body {
+    peak [model::spectrum [sine_codes 4096 100 0.3]]
+} -result {100 -6.02}
+
+test spectrum-noise {signal over the other bins gives the fitted SNDR} -body {
+    set codes [sine_codes 4096 2039 $amplitude 2.0 7]
+    set levels [model::spectrum $codes]
+    set noise 0.0
+    set k 0
+    foreach level $levels {
+        incr k
+        if {$k != 2039} { set noise [expr {$noise + 10 ** ($level / 10.0)}] }
+    }
+    set ratio [expr {[lindex $levels 2038] - 10.0 * log10($noise)}]
+    near $ratio [model::sndr $codes 2039] 0.05
+} -result 1
+
+test spectrum-length {4095 codes fail} -body {
+    model::spectrum [lrange $sine_ideal 1 end]
+} -returnCodes error -result {a spectrum needs a power of 2 of at least 16 codes, not 4095}
+
+test spectrum-garbled {a word among the codes fails} -body {
+    model::spectrum [lreplace $sine_ideal 5 5 x]
+} -returnCodes error -result {'x' in the record is not a number}
+
+test spectrum-file {bin 2039 of 4096 at 250 kS/s is 124.45 kHz} -body {
+    set path [file join $work spectrum.txt]
+    model::write_spectrum $path [model::spectrum $sine_ideal] 250e3
+    set lines [read_back $path]
+    list [llength $lines] [lrange [lindex $lines 2039] 0 1]
+} -result {2049 {2039 124.4507}}
+
+# over-range record: the model bench's levels, four conversions each, alternating in sign
+proc overrange_pairs {{changes {}}} {
+    set pairs {}
+    foreach level {1.1 1.2 1.3 1.4 1.5} {
+        foreach sign {1 -1} {
+            for {set i 0} {$i < 4} {incr i} {
+                lappend pairs [list [format %.6f [expr {$sign * $level * 0.6}]] [expr {$sign > 0 ? 4095 : 0}]]
+            }
+        }
+    }
+    foreach {index code} $changes { lset pairs $index 1 $code }
+    return $pairs
+}
+
+proc overrange_of {pairs} {
+    set r [model::overrange $pairs 0.6]
+    set out {}
+    foreach name {high_min_code low_max_code foldbacks high_saturated_fs low_saturated_fs} {
+        lappend out [dict get $r $name]
+    }
+    return $out
+}
+
+proc overrange_file {name pairs {header ""}} {
+    global work
+    if {$header eq ""} { set header "overrange conversions [llength $pairs] full_scale 0.600000" }
+    set path [file join $work $name.txt]
+    set lines [list $header]
+    foreach pair $pairs { lappend lines [join $pair] }
+    write_text $path "[join $lines \n]\n"
+    return $path
+}
+
+test overrange-saturated {every code at its end code} -body {
+    overrange_of [overrange_pairs]
+} -result {4095 0 0 1.5 1.5}
+
+test overrange-foldback {one +0.78 V conversion reads 4001} -body {
+    overrange_of [overrange_pairs {17 4001}]
+} -result {4001 0 1 1.2 1.5}
+
+test overrange-foldback-low {one -0.66 V conversion reads 12} -body {
+    overrange_of [overrange_pairs {5 12}]
+} -result {4095 12 1 1.5 1.0}
+
+test overrange-worst-later {a deeper fold-back at a larger input after a shallow one} -body {
+    overrange_of [overrange_pairs {17 4001 33 2900}]
+} -result {2900 0 2 1.2 1.5}
+
+test overrange-worst-earlier {a deeper fold-back at a smaller input before a shallow one} -body {
+    overrange_of [overrange_pairs {17 2900 33 4001}]
+} -result {2900 0 2 1.2 1.5}
+
+test overrange-reversed {the record read backwards gives the same figures} -body {
+    overrange_of [lreverse [overrange_pairs {17 4001 33 2900 5 12}]]
+} -result {2900 12 3 1.2 1.0}
+
+test overrange-one-sign {a record without negative inputs fails} -body {
+    overrange_of [lrange [overrange_pairs] 0 3]
+} -returnCodes error -result {the over-range record holds no low input}
+
+test overrange-read {header and pairs} -body {
+    set r [model::read_overrange [overrange_file read [overrange_pairs {17 4001}]]]
+    list [dict get $r full_scale] [llength [dict get $r inputs]] [lindex [dict get $r inputs] 17]
+} -result {0.600000 40 {0.780000 4001}}
+
+test overrange-missing {no record file fails} -body {
+    model::read_overrange [file join $work none.txt]
+} -returnCodes error -match glob -result {no overrange record file *}
+
+test overrange-garbled {a line without its code fails} -body {
+    set pairs [overrange_pairs]
+    lset pairs 3 {0.660000}
+    model::read_overrange [overrange_file garbled $pairs]
+} -returnCodes error -match glob -result {line 5 of * is '0.660000', not an input and a code}
+
+test overrange-code-range {code 4096 fails} -body {
+    model::read_overrange [overrange_file range [overrange_pairs {0 4096}]]
+} -returnCodes error -match glob -result {line 2 of * is '0.660000 4096', not an input and a code}
+
+test overrange-inside {an input inside full scale fails} -body {
+    set pairs [overrange_pairs]
+    lset pairs 2 0 0.550000
+    model::read_overrange [overrange_file inside $pairs]
+} -returnCodes error -match glob -result {line 4 of * holds 0.550000 V, inside full scale}
+
+test overrange-short {fewer conversions than the header gives fail} -body {
+    model::read_overrange [overrange_file short [lrange [overrange_pairs] 0 38] \
+        "overrange conversions 40 full_scale 0.6"]
+} -returnCodes error -match glob -result {* holds 39 conversions of 40}
+
+test overrange-header {a ramp header fails} -body {
+    model::read_overrange [overrange_file header [overrange_pairs] "ramp conversions 40 start 0 step 1"]
+} -returnCodes error -match glob -result {* does not start with an overrange header}
+
 # records
 proc sine_file {name header codes} {
     global work
