@@ -13,7 +13,7 @@ CONFIG      := signoff/bohrix.toml
 export TMPDIR := /tmp
 export PDK_ROOT
 
-.PHONY: all netlist rtl table typical corners crossed logic model layout merged core picture test clean
+.PHONY: all netlist rtl table typical corners crossed logic model layout merged core picture plots test clean
 
 all: netlist rtl
 
@@ -77,6 +77,19 @@ core: layout
 
 picture: layout
 	$(PYTHON_EXE) scripts/core_layout_png.py build/layout/bohrix_core.gds doc/img/core_layout.png
+
+# Datasheet plots from a model run and a convert run, by default those of `make model` and
+# `make typical` at tt. The PNG files are generated and committed, each under 150 kB.
+MODEL_RUN   ?= build/signoff/bohrix.sim.model/spec/model/tt
+CONVERT_RUN ?= build/signoff/bohrix.sim.convert/spec/convert/tt
+PLOTS       := residue_transfer inl spectrum wake residue
+plots:
+	tclsh scripts/plot_data.tcl $(MODEL_RUN) $(CONVERT_RUN) build/plots
+	gnuplot -e "data='build/plots'" scripts/plots.gp
+	@for plot in $(PLOTS); do \
+	  size=$$(stat -c %s doc/img/$$plot.png) || exit 1; \
+	  test $$size -lt 153600 || { echo "doc/img/$$plot.png is $$size bytes"; exit 1; }; \
+	done
 
 # everything CI runs
 test: netlist rtl layout merged
