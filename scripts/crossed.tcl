@@ -44,11 +44,12 @@ foreach item $benches {
     }
     puts "crossed: $command"
     set started [clock seconds]
+    set ran_on [revision]
     set status [catch {exec {*}$command 2>@1} output]
     set minutes [expr {([clock seconds] - $started) / 60.0}]
     if {$status} { incr failed }
     set f [open build/signoff/crossed/$tag.log w]
-    puts $f [list [lrange $command 0 end-2] $status $minutes [revision]]
+    puts $f [list [lrange $command 0 end-2] $status $minutes $ran_on]
     puts $f [string trim $output]
     close $f
 }
