@@ -35,7 +35,7 @@ unset label 1
 
 # INL of every code transition
 set output 'doc/img/inl.png'
-set title sprintf('INL from the code transitions of a noise-free ramp, worst %s LSB (%s, model of the extracted core)', inl_lsb, model_corner)
+set title sprintf('INL of a noise-free ramp, worst %s LSB (%s, model of the extracted core)', inl_lsb, model_corner)
 set xlabel 'code'
 set ylabel 'INL (LSB)'
 set xrange [0:4096]
@@ -46,7 +46,7 @@ set xtics autofreq
 
 # output spectrum of the sine record, with noise
 set output 'doc/img/spectrum.png'
-set title sprintf('Spectrum of %s conversions, SNDR %s dB (%s, model of the extracted core)', \
+set title sprintf('%s conversions, SNDR %s dB (%s, model of the extracted core)', \
                   conversions, sndr_db, model_corner)
 set xlabel 'frequency (kHz)'
 set ylabel 'level (dBFS)'
