@@ -6,7 +6,8 @@ generator are schematics.
 
 ## tgate
 
-`signoff sim crossed/bohrix_crossed.toml tgate -j 2 --samples 0` ran for 0 minutes and exited with status 0.
+`signoff sim crossed/bohrix_crossed.toml tgate -j 2 --samples 0` ran on commit fdb1f2a, 2026-12-22 for 0 minutes and exited
+with status 0.
 
 ```
 tgate ss_1v62_105c: drop_max=0.00094715, ron_max_ohm=947.15
@@ -24,7 +25,8 @@ Not a sign-off. Schematic of bohrix_tgate; runs in build/signoff/crossed/tgate/s
 
 ## comparator
 
-`signoff sim crossed/bohrix_crossed.toml comparator -j 2 --samples 0` ran for 3 minutes and exited with status 0.
+`signoff sim crossed/bohrix_crossed.toml comparator -j 2 --samples 0` ran on commit fdb1f2a, 2026-12-22 for 1 minutes and exited
+with status 0.
 
 ```
 comparator ss_1v62_105c: vsupply=1.62, tcycle=2.3579e-07, tclock=3.5743e-07..3.5744e-07, tvalid=3.5861e-07..3.6e-07, voutp=-4.1909e-07..1.62, voutn=-6.9132e-07..1.62, ttrk=3.5706e-07..3.5706e-07, ttrkb=3.5699e-07..3.5699e-07, offset_mv=0.014648, decision_ns=1.7423, trk_to_cmpclk_ns=0.3753, trkb_to_cmpclk_ns=0.4447
@@ -43,7 +45,8 @@ Not a sign-off. Schematic of bohrix_phases, bohrix_comparator; runs in build/sig
 
 ## loop
 
-`signoff sim crossed/bohrix_crossed.toml loop -j 2 --samples 0` ran for 2 minutes and exited with status 0.
+`signoff sim crossed/bohrix_crossed.toml loop -j 2 --samples 0` ran on commit fdb1f2a, 2026-12-22 for 1 minutes and exited
+with status 0.
 
 ```
 loop ss_1v62_105c: ugf_dm=3.0565e+07, ugf_cm=2.7259e+06, tdm_lf=62.809, tcm_lf=27.737, gain_mid=66.313, gain_hi=59.221, gain_lo=59.221, pm_dm_ph=-90.988, pm_cm_ph=-89.14, phase_margin_deg=89.012, cm_phase_margin_deg=90.86, ugf_mhz=30.565, cm_ugf_mhz=2.7259, gain_mid_db=66.314, gain_hi_db=59.221, gain_lo_db=59.221, ugf_b1=2.8235e+06, ugf_b2=2.7724e+06, ugf_b0=4.3559e+06, ph_b1=-87.281, ph_b2=-87.112, ph_b0=-90.05, vcmi_phase_margin_deg=89.95, vcmi_ugf_mhz=4.3559
@@ -63,7 +66,8 @@ Not a sign-off. Schematic of bohrix_ota, bohrix_bias; runs in build/signoff/cros
 
 ## startup
 
-`signoff sim crossed/bohrix_crossed.toml startup -j 2 --samples 0` ran for 2 minutes and exited with status 0.
+`signoff sim crossed/bohrix_crossed.toml startup -j 2 --samples 0` ran on commit fdb1f2a, 2026-12-22 for 1 minutes and exited
+with status 0.
 
 ```
 startup ss_1v62_105c: ugf_ref=6.1143e+05, tref_lf=10.037, ph_ref=-76.951, bias_phase_margin_deg=103.05, bias_ugf_mhz=0.61143, bias_loop_gain_db=10.037, iota_a_end=-1.1158e-05, iota_b_end=-1.1158e-05, vcmi_end=0.5703, vcmi_b_end=0.57018, idd_active=-4.4727e-05, idd_down=-3.2645e-09, ta1=1.6767e-06, ta2=9.6755e-06, tv1=1.9924e-06, tv2=9.9923e-06, tb=1.4898e-06, iota_ua=11.158, vcmi_v=0.5703, vcmi_load_mv=0.1211, idd_ua=44.727, pd_ua=0.0032645, start_wake_us=0.67616, start_ramp_us=0.38979, start_us=0.67616, vcmi_settle_us=0.99189
@@ -82,39 +86,41 @@ Not a sign-off. Schematic of bohrix_bias, bohrix_tgate; runs in build/signoff/cr
 
 ## standby
 
-`signoff sim crossed/bohrix_crossed.toml standby -j 2 --samples 0` ran for 4 minutes and exited with status 0.
+`signoff sim crossed/bohrix_crossed.toml standby -j 2 --samples 0` ran on commit fdb1f2a, 2026-12-22 for 1 minutes and exited
+with status 0.
 
 ```
-standby ss_1v62_105c: i_avdd=-8.6619e-07, i_vrefp=-4.1427e-11, i_vrefn=-3.8616e-11, i_vcm=-9.527e-10, pd_current_ua=0.86722
-standby ff_1v62_105c: i_avdd=-9.7403e-07, i_vrefp=-1.0154e-10, i_vrefn=-3.8599e-11, i_vcm=-1.2345e-09, pd_current_ua=0.9754
-standby ff_1v98_m40c: i_avdd=-1.0507e-06, i_vrefp=-8.4026e-13, i_vrefn=1.5599e-12, i_vcm=9.319e-12, pd_current_ua=1.0507
-standby ss_low_rc: i_avdd=-8.4939e-07, i_vrefp=-1.5603e-12, i_vrefn=8.3989e-13, i_vcm=-9.4413e-12, pd_current_ua=0.8494
-standby ff_high_rc: i_avdd=-1.2715e-06, i_vrefp=-4.0298e-11, i_vrefn=-3.789e-11, i_vcm=-1.2766e-09, pd_current_ua=1.2729
-standby tt_high_rc: i_avdd=-9.5404e-07, i_vrefp=-1.2173e-12, i_vrefn=1.1829e-12, i_vcm=-7.3956e-12, pd_current_ua=0.95405
-standby tt_low_rc: i_avdd=-9.5404e-07, i_vrefp=-1.2173e-12, i_vrefn=1.1829e-12, i_vcm=-7.4107e-12, pd_current_ua=0.95405
-standby sf: i_avdd=-9.5131e-07, i_vrefp=-1.2173e-12, i_vrefn=1.1828e-12, i_vcm=-1.5032e-11, pd_current_ua=0.95133
-standby fs: i_avdd=-9.6216e-07, i_vrefp=-1.2178e-12, i_vrefn=1.1828e-12, i_vcm=-3.6967e-12, pd_current_ua=0.96217
-row standby_current, met on the schematic: 1.2729 (at most 5) at ff_high_rc; 9 values from 0.8494 to 1.2729
+standby ss_1v62_105c: i_avdd=-8.6617e-07, i_vrefp=-4.1427e-11, i_vrefn=-3.8616e-11, i_vcm=-9.7716e-10, pd_current_ua=0.86723
+standby ff_1v62_105c: i_avdd=-9.7416e-07, i_vrefp=-1.0154e-10, i_vrefn=-3.8599e-11, i_vcm=-1.259e-09, pd_current_ua=0.97556
+standby ff_1v98_m40c: i_avdd=-1.0507e-06, i_vrefp=-8.4041e-13, i_vrefn=1.5598e-12, i_vcm=5.719e-12, pd_current_ua=1.0507
+standby ss_low_rc: i_avdd=-8.494e-07, i_vrefp=-1.5604e-12, i_vrefn=8.3978e-13, i_vcm=-1.3029e-11, pd_current_ua=0.84941
+standby ff_high_rc: i_avdd=-1.2725e-06, i_vrefp=-4.0298e-11, i_vrefn=-3.789e-11, i_vcm=-1.301e-09, pd_current_ua=1.2738
+standby tt_high_rc: i_avdd=-9.5404e-07, i_vrefp=-1.2173e-12, i_vrefn=1.1828e-12, i_vcm=-1.1009e-11, pd_current_ua=0.95406
+standby tt_low_rc: i_avdd=-9.5404e-07, i_vrefp=-1.2174e-12, i_vrefn=1.1828e-12, i_vcm=-1.1021e-11, pd_current_ua=0.95406
+standby sf: i_avdd=-9.5131e-07, i_vrefp=-1.2174e-12, i_vrefn=1.1828e-12, i_vcm=-1.8641e-11, pd_current_ua=0.95133
+standby fs: i_avdd=-9.6198e-07, i_vrefp=-1.2178e-12, i_vrefn=1.1828e-12, i_vcm=-7.2928e-12, pd_current_ua=0.96199
+row standby_current, met on the schematic: 1.27383 (at most 5) at ff_high_rc; 9 values from 0.84941 to 1.2738
 Not a sign-off. Schematic of bohrix_bias, bohrix_phases; runs in build/signoff/crossed/standby/spec
 ```
 
 ## residue
 
-`signoff sim crossed/bohrix_crossed.toml residue -j 2 --samples 0` ran for 70 minutes and exited with status 1.
+`signoff sim crossed/bohrix_crossed.toml residue -j 2 --samples 0` ran on commit 1d8b005, 2026-12-22 for 16 minutes and exited
+with status 1.
 
 ```
-residue ss_1v62_105c: pinp=0.625..1.175, pinn=0.62499..1.175, vsp=0.625..1.175, vsn=0.62498..1.175, vhp=0.60886..1.1637, vhn=0.61392..1.1582, vrp=0.64785..1.1513, vrn=0.64678..1.1545, vcomp=5.6879e-08..1.62, vsupply=1.62, gain=1.8908, gain_bit0=1.8905, chord_mismatch_pct=-0.0153, bend_mv=0.2642, bend_signed_mv=0.2642, hold_gain=0.9992, wrong_decisions=0
-residue ff_1v62_105c: pinp=0.62511..1.1751, pinn=0.62509..1.1751, vsp=0.62512..1.1751, vsn=0.6251..1.1752, vhp=0.63947..1.1962, vhn=0.64646..1.1887, vrp=0.68278..1.1855, vrn=0.67752..1.1883, vcomp=3.31e-08..1.62, vsupply=1.62, gain=1.886, gain_bit0=1.8851, chord_mismatch_pct=-0.0481, bend_mv=0.4228, bend_signed_mv=-0.4228, hold_gain=0.99901, wrong_decisions=0
-residue ff_1v98_m40c: pinp=0.6251..1.1751, pinn=0.62509..1.1751, vsp=0.62511..1.1751, vsn=0.6251..1.1751, vhp=0.65563..1.2095, vhn=0.65942..1.2048, vrp=0.6863..1.1918, vrn=0.68609..1.1933, vcomp=1.6489e-08..1.98, vsupply=1.98, gain=1.8963, gain_bit0=1.8962, chord_mismatch_pct=-0.0077, bend_mv=0.1322, bend_signed_mv=-0.1322, hold_gain=0.9993, wrong_decisions=0
-residue ss_low_rc: pinp=0.6249..1.1749, pinn=0.62489..1.1749, vsp=0.62489..1.1748, vsn=0.62487..1.1748, vhp=0.56673..1.1195, vhn=0.56965..1.1163, vrp=0.60495..1.1097, vrn=0.60521..1.1113, vcomp=-1.4455e-07..1.62, vsupply=1.62, gain=1.8968, gain_bit0=1.8974, chord_mismatch_pct=0.0337, bend_mv=0.3036, bend_signed_mv=-0.3036, hold_gain=0.99957, wrong_decisions=0
-residue ff_high_rc: pinp=0.62525..1.1752, pinn=0.62522..1.1752, vsp=0.62528..1.1753, vsn=0.62525..1.1753, vhp=0.68661..1.2445, vhn=0.69458..1.2358, vrp=0.72246..1.2244, vrn=0.71382..1.2276, vcomp=5.7186e-08..1.98, vsupply=1.98, gain=1.8797, gain_bit0=1.8779, chord_mismatch_pct=-0.0979, bend_mv=1.2176, bend_signed_mv=-1.2176, hold_gain=0.9991, wrong_decisions=0
-residue tt_high_rc: pinp=0.62508..1.1751, pinn=0.62507..1.1751, vsp=0.62509..1.1751, vsn=0.62508..1.1751, vhp=0.63888..1.1931, vhn=0.64314..1.1883, vrp=0.67224..1.1759, vrn=0.66988..1.1782, vcomp=6.3974e-09..1.8, vsupply=1.8, gain=1.8913, gain_bit0=1.8908, chord_mismatch_pct=-0.0285, bend_mv=0.4394, bend_signed_mv=-0.4394, hold_gain=0.99939, wrong_decisions=0
-residue tt_low_rc: pinp=0.62504..1.175, pinn=0.62503..1.175, vsp=0.62504..1.175, vsn=0.62503..1.1751, vhp=0.62824..1.1829, vhn=0.63285..1.1775, vrp=0.66634..1.1704, vrn=0.66493..1.1723, vcomp=3.37e-08..1.8, vsupply=1.8, gain=1.8963, gain_bit0=1.8963, chord_mismatch_pct=-0.0002, bend_mv=0.0476, bend_signed_mv=-0.0476, hold_gain=0.99934, wrong_decisions=0
-residue sf: pinp=0.62505..1.175, pinn=0.62504..1.175, vsp=0.62505..1.1751, vsn=0.62504..1.1751, vhp=0.63009..1.1845, vhn=0.63452..1.1794, vrp=0.66416..1.1685, vrn=0.66215..1.1705, vcomp=2.3325e-08..1.8, vsupply=1.8, gain=1.8951, gain_bit0=1.8949, chord_mismatch_pct=-0.0089, bend_mv=0.23, bend_signed_mv=-0.23, hold_gain=0.99935, wrong_decisions=0
-residue fs: pinp=0.62508..1.1751, pinn=0.62507..1.1751, vsp=0.62509..1.1751, vsn=0.62508..1.1751, vhp=0.63956..1.1938, vhn=0.64374..1.1889, vrp=0.67618..1.1807, vrn=0.67509..1.1825, vcomp=2.4679e-08..1.8, vsupply=1.8, gain=1.8955, gain_bit0=1.8954, chord_mismatch_pct=-0.0071, bend_mv=0.0415, bend_signed_mv=0.0415, hold_gain=0.99938, wrong_decisions=0
-row core_residue_gain, met on the schematic: 1.879697 (at least 1.84, at most 1.96) at ff_high_rc; 9 values from 1.8797 to 1.8968
-row residue_bend, missed on the schematic: 1.2176 (at most 0.6) at ff_high_rc; 9 values from 0.0415 to 1.2176, 1 outside
-row residue_chords, met on the schematic: -0.0979 (at least -0.1, at most 0.1) at ff_high_rc; 9 values from -0.0979 to 0.0337
+residue ss_1v62_105c: vsupply=1.62, tcap=3.5316e-06..1.1296e-05, pinp=0.625..1.175, pinn=0.62499..1.175, vsp=0.625..1.175, vsn=0.62498..1.175, vhp=0.60886..1.1637, vhn=0.61392..1.1582, vrp=0.64334..1.1486, vrn=0.6439..1.1504, vep=0.64766..1.1513, ven=0.64681..1.1544, vcomp=5.2958e-08..1.62, gain=1.8948, gain_bit0=1.8946, chord_mismatch_pct=-0.0099, bend_mv=0.2961, bend_signed_mv=0.2961, hold_gain=0.9992, wrong_decisions=0, settle_mv=2.173
+residue ff_1v62_105c: vsupply=1.62, tcap=3.5311e-06..1.1296e-05, pinp=0.62511..1.1751, pinn=0.62509..1.1751, vsp=0.62512..1.1751, vsn=0.6251..1.1752, vhp=0.63947..1.1962, vhn=0.64646..1.1887, vrp=0.67842..1.1837, vrn=0.67585..1.1848, vep=0.68266..1.1857, ven=0.6777..1.1883, vcomp=3.3537e-08..1.62, gain=1.8921, gain_bit0=1.8918, chord_mismatch_pct=-0.0204, bend_mv=0.1875, bend_signed_mv=0.1875, hold_gain=0.99901, wrong_decisions=0, settle_mv=3.469
+residue ff_1v98_m40c: vsupply=1.98, tcap=3.5307e-06..1.1295e-05, pinp=0.6251..1.1751, pinn=0.62509..1.1751, vsp=0.62511..1.1751, vsn=0.6251..1.1751, vhp=0.65563..1.2095, vhn=0.65942..1.2048, vrp=0.68327..1.1892, vrn=0.68396..1.1903, vep=0.68639..1.1919, ven=0.68623..1.1934, vcomp=1.9652e-08..1.98, gain=1.8974, gain_bit0=1.8973, chord_mismatch_pct=-0.0041, bend_mv=0.2405, bend_signed_mv=-0.2405, hold_gain=0.9993, wrong_decisions=0, settle_mv=1.186
+residue ss_low_rc: vsupply=1.62, tcap=3.5317e-06..1.1296e-05, pinp=0.6249..1.1749, pinn=0.62489..1.1749, vsp=0.62489..1.1748, vsn=0.62487..1.1748, vhp=0.56673..1.1195, vhn=0.56965..1.1163, vrp=0.60007..1.1046, vrn=0.6005..1.1059, vep=0.60472..1.1094, ven=0.60495..1.111, vcomp=-1.2996e-07..1.62, gain=1.8976, gain_bit0=1.8982, chord_mismatch_pct=0.0341, bend_mv=0.2996, bend_signed_mv=-0.2996, hold_gain=0.99957, wrong_decisions=0, settle_mv=0.725
+residue ff_high_rc: vsupply=1.98, tcap=3.5308e-06..1.1296e-05, pinp=0.62525..1.1752, pinn=0.62522..1.1752, vsp=0.62528..1.1753, vsn=0.62525..1.1753, vhp=0.68661..1.2445, vhn=0.69458..1.2358, vrp=0.71778..1.2237, vrn=0.71292..1.2246, vep=0.72237..1.2248, ven=0.7141..1.2277, vcomp=5.6272e-08..1.98, gain=1.8892, gain_bit0=1.8885, chord_mismatch_pct=-0.0393, bend_mv=0.6193, bend_signed_mv=-0.6193, hold_gain=0.9991, wrong_decisions=0, settle_mv=5.513
+residue tt_high_rc: vsupply=1.8, tcap=3.5311e-06..1.1296e-05, pinp=0.62508..1.1751, pinn=0.62507..1.1751, vsp=0.62509..1.1751, vsn=0.62508..1.1751, vhp=0.63888..1.1931, vhn=0.64314..1.1883, vrp=0.6675..1.1735, vrn=0.66746..1.1745, vep=0.67212..1.176, ven=0.67..1.1782, vcomp=6.6495e-09..1.8, gain=1.896, gain_bit0=1.8957, chord_mismatch_pct=-0.0141, bend_mv=0.1878, bend_signed_mv=0.1878, hold_gain=0.99939, wrong_decisions=0, settle_mv=2.891
+residue tt_low_rc: vsupply=1.8, tcap=3.5311e-06..1.1296e-05, pinp=0.62504..1.175, pinn=0.62503..1.175, vsp=0.62504..1.175, vsn=0.62503..1.1751, vhp=0.62824..1.1829, vhn=0.63285..1.1775, vrp=0.66286..1.1675, vrn=0.66216..1.1686, vep=0.6664..1.1704, ven=0.66502..1.1723, vcomp=3.1804e-08..1.8, gain=1.8971, gain_bit0=1.8971, chord_mismatch_pct=-0.0014, bend_mv=0.0951, bend_signed_mv=0.0951, hold_gain=0.99934, wrong_decisions=0, settle_mv=0.873
+residue sf: vsupply=1.8, tcap=3.5311e-06..1.1296e-05, pinp=0.62505..1.175, pinn=0.62504..1.175, vsp=0.62505..1.1751, vsn=0.62504..1.1751, vhp=0.63009..1.1845, vhn=0.63452..1.1794, vrp=0.65987..1.1653, vrn=0.65927..1.1665, vep=0.66413..1.1685, ven=0.66223..1.1705, vcomp=2.5017e-08..1.8, gain=1.8974, gain_bit0=1.8973, chord_mismatch_pct=-0.0055, bend_mv=0.1819, bend_signed_mv=-0.1819, hold_gain=0.99935, wrong_decisions=0, settle_mv=1.66
+residue fs: vsupply=1.8, tcap=3.5311e-06..1.1296e-05, pinp=0.62508..1.1751, pinn=0.62507..1.1751, vsp=0.62509..1.1751, vsn=0.62508..1.1751, vhp=0.63956..1.1938, vhn=0.64374..1.1889, vrp=0.67295..1.1782, vrn=0.67292..1.1795, vep=0.67624..1.1808, ven=0.67524..1.1826, vcomp=2.8218e-08..1.8, gain=1.8972, gain_bit0=1.8972, chord_mismatch_pct=-0.0002, bend_mv=0.1709, bend_signed_mv=0.1709, hold_gain=0.99938, wrong_decisions=0, settle_mv=1.309
+row core_residue_gain, met on the schematic: 1.889235 (at least 1.84, at most 1.96) at ff_high_rc; 9 values from 1.8892 to 1.8976
+row residue_bend, missed on the schematic: 0.6193 (at most 0.6) at ff_high_rc; 9 values from 0.0951 to 0.6193, 1 outside
+row residue_chords, met on the schematic: -0.0393 (at least -0.1, at most 0.1) at ff_high_rc; 9 values from -0.0393 to 0.0341
 row residue_decisions, met on the schematic: 0 (at most 0) at ss_1v62_105c; 9 values from 0 to 0
 Not a sign-off. Schematic of bohrix_bias, bohrix_phases; runs in build/signoff/crossed/residue/spec
 child process exited abnormally
@@ -122,10 +128,11 @@ child process exited abnormally
 
 ## convert
 
-`signoff sim crossed/bohrix_crossed.toml convert --corner ss_1v62_105c --samples 0` ran for 50 minutes and exited with status 0.
+`signoff sim crossed/bohrix_crossed.toml convert --corner ss_1v62_105c --samples 0` ran on commit 1d8b005, 2026-12-22 for 14 minutes and exited
+with status 0.
 
 ```
-convert ss_1v62_105c: i_avdd=-0.00031591, i_vrefp=-6.3042e-07, i_vrefn=6.0609e-07, i_vcm=3.8222e-09, dc_error_lsb=1.3511, offset_lsb=-1.522, gain_error_pct=-0.2546, radix=1.8939, residue_gain=1.8902, radix_error_pct=0.194, wake_error_lsb=0, wake_half_error_lsb=0, power_mw=0.5122
-row dc_linearity, met on the schematic: 1.3511 (at most 3) at ss_1v62_105c
+convert ss_1v62_105c: vdig=1.62, vana=1.62, tsf=5.7178e-05..6.5178e-05, tcap=5.7414e-05..6.5414e-05, pinp=0.90997..1.175, pinn=0.62497..0.88998, vsp=0.90995..1.1749, vsn=0.62496..0.88997, vrp=0.6429..1.1467, vrn=0.64346..1.1433, i_avdd=-0.00031624, i_vrefp=-6.5156e-07, i_vrefn=6.1996e-07, i_vcm=3.6588e-09, dc_error_lsb=0.9575, offset_lsb=-1.466, gain_error_pct=-0.2552, radix=1.8934, residue_gain=1.8937, radix_error_pct=-0.017, wake_error_lsb=0, wake_half_error_lsb=0, power_mw=0.5127
+row dc_linearity, met on the schematic: 0.9575 (at most 3) at ss_1v62_105c
 Not a sign-off. Schematic of bohrix_bias, bohrix_phases; runs in build/signoff/crossed/convert/spec
 ```
