@@ -9,6 +9,7 @@ NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 RTL         := rtl/bohrix_logic.sv rtl/bohrix_sync.sv rtl/bohrix_weigh.sv rtl/bohrix_table.sv
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG      := signoff/bohrix.toml
+FLOW_GDS    := build/flow/results/sky130hd/bohrix_logic/base/6_final.gds
 
 export TMPDIR := /tmp
 export PDK_ROOT
@@ -50,8 +51,13 @@ CROSSED_CONVERT ?= ss_1v62_105c
 crossed: netlist rtl layout merged
 	tclsh scripts/crossed.tcl $(CROSSED_CONVERT)
 
+# reset test and self-checking bench, then the stock flow in build/flow with its figures
 logic:
 	tclsh scripts/logic_bench.tcl
+	tclsh scripts/flow_bench.tcl
+
+$(FLOW_GDS): $(RTL) flow/config.mk flow/bohrix_logic.sdc
+	tclsh scripts/flow_bench.tcl
 
 # block decks on the extracted core at every corner, their fit, and the real-number model
 model: netlist rtl layout merged
@@ -75,8 +81,9 @@ merged: layout
 core: layout
 	signoff run signoff/bohrix_core.toml
 
-picture: layout
+picture: layout $(FLOW_GDS)
 	$(PYTHON_EXE) scripts/core_layout_png.py build/layout/bohrix_core.gds doc/img/core_layout.png
+	$(PYTHON_EXE) scripts/core_layout_png.py $(FLOW_GDS) doc/img/logic_layout.png
 
 # everything CI runs
 test: netlist rtl layout merged

@@ -1,4 +1,4 @@
-"""Picture of the drawn core for the documents: core_layout_png.py GDS PNG."""
+"""Picture of a drawn or routed layout for the documents: core_layout_png.py GDS PNG."""
 
 import os
 import sys
@@ -19,6 +19,14 @@ def main():
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(props)
+    # marker layers such as the routed block's areaid.standardc would hide everything below them
+    layers = view.begin_layers()
+    while not layers.at_end():
+        node = layers.current().dup()
+        if node.name.startswith("areaid."):
+            node.visible = False
+            view.set_layer_properties(layers, node)
+        layers.next()
     view.max_hier()
     view.set_config("text-visible", "false")
     view.zoom_fit()
