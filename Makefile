@@ -40,19 +40,23 @@ table:
 
 # the whole converter at typical, without the mismatch samples
 typical: netlist rtl layout merged
+	@echo "typical: one convert run at tt, measured at 11.5 CPU-minutes with the stock ngspice (commit 8357a7c)"
 	signoff sim $(CONFIG) convert --corner tt --samples 0
 
 # convert at every corner and under mismatch, recorded in doc/results
 corners: netlist rtl layout merged
+	@echo "corners: five convert runs on five cores, 57 CPU-minutes with the stock ngspice as measured one run at a time (commits 8357a7c and 08a0985)"
 	tclsh scripts/corners.tcl $(CONFIG)
 
 # short benches at the crossings of the specification's ranges, convert at the worst one
 CROSSED_CONVERT ?= ss_1v62_105c
 crossed: netlist rtl layout merged
+	@echo "crossed: measured at 34 minutes on two cores (commit 1d8b005), 16 of them for the residue bench and 14 for convert"
 	tclsh scripts/crossed.tcl $(CROSSED_CONVERT)
 
 # reset test and self-checking bench, then the stock flow in build/flow with its figures
 logic:
+	@echo "logic: bench and reset test in under a second, then the flow, measured at 9 minutes and 16 CPU-minutes on two threads (commit f36eb74)"
 	tclsh scripts/logic_bench.tcl
 	tclsh scripts/flow_bench.tcl
 
@@ -61,6 +65,7 @@ $(FLOW_GDS): $(RTL) flow/config.mk flow/bohrix_logic.sdc
 
 # block decks on the extracted core at every corner, their fit, and the real-number model
 model: netlist rtl layout merged
+	@echo "model: three corners side by side, measured at 3.3 to 3.5 CPU-minutes each with the stock ngspice (commit 08a0985)"
 	signoff sim $(CONFIG) model
 
 # the drawn core
@@ -79,6 +84,7 @@ merged: layout
 	tclsh scripts/merge_fingers.tcl build/extracted/bohrix_core.spice build/merged/bohrix_core.spice
 
 core: layout
+	@echo "core: DRC, LVS, extraction and the residue bench at three corners, the bench measured at 3.1 to 3.5 CPU-minutes a corner (commit a297296)"
 	signoff run signoff/bohrix_core.toml
 
 picture: layout $(FLOW_GDS)
@@ -100,6 +106,7 @@ plots:
 
 # everything CI runs
 test: netlist rtl layout merged
+	@echo "test: everything CI runs, measured at 25.4 minutes and 122.4 CPU-minutes on eight cores (commit 911394c), before the flow bench added 15 CPU-minutes"
 	tclsh tests/run.tcl $(CONFIGS)
 
 clean:

@@ -25,7 +25,8 @@ set_max_delay 5.0 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
 
 # COMP moves only when the comparator fires, after CLK falls. CMPCLK rose 1.8 to 4.7 ns after
-# CLK fell and the decision takes up to 5 ns, so 20 ns past the fall leaves room for a slow one.
+# CLK fell (a scratch ngspice run of the unloaded phase generator at tt, ss and ff, not kept as a
+# bench) and the decision takes up to 5 ns, so 20 ns past the fall leaves room for a slow one.
 set_input_delay -max [expr {$period / 2 + 20.0}] -clock clk [get_ports comp]
 set_input_delay -min [expr {$period / 2}] -clock clk [get_ports comp]
 
@@ -35,7 +36,7 @@ set_output_delay -max 0.0 -clock clk -clock_fall [get_ports {sample calshort}]
 set_output_delay -min 0.0 -clock clk -clock_fall [get_ports {sample calshort}]
 
 # FORCE and FBIT leave on CLK's fall and must settle before P2 rises. P2 rose 3.5 ns after CLK
-# fell at the earliest (ff, -40 C, phase generator unloaded), so they get 3 ns after that same
+# fell at the earliest (ff, -40 C, in the same scratch run), so they get 3 ns after that same
 # edge: a negative output delay, checked against the launching edge.
 set_output_delay -max -3.0 -clock clk -clock_fall [get_ports {forced fbit}]
 set_output_delay -min 0.0 -clock clk -clock_fall [get_ports {forced fbit}]
