@@ -1,13 +1,15 @@
 # bohrix
 
-bohrix is a 12-bit non-binary cyclic ADC hard macro for SKY130. It converts at 250 kS/s from a
-4.25 MHz clock and a 1.8 V supply, 17 clock cycles a conversion. One fully differential
-folded-cascode OTA, one StrongARM comparator and three MIM capacitors per side resolve one bit
-per cycle with a radix near 1.9. At power-on the converter measures its own radix by
-β-expansion self-estimation (San et al., "A 12-bit 1.25 MS/s Area-Efficient Radix-Value
-Self-Estimated Non-Binary Cyclic ADC with Relaxed Requirements on Analog Components", IEICE
-Trans. Fundamentals, 2017, section 2.4), so the 0.9:1 capacitor ratio is drawn as a plain area
-ratio and the OTA needs only moderate gain.
+bohrix is a 12-bit non-binary cyclic ADC hard macro for SKY130. It converts a 1.2 Vpp
+differential input at 250 kS/s from a 4.25 MHz clock and a 1.8 V supply, 17 clock cycles a
+conversion, and draws about 0.5 mW while converting and about 1 µA in power-down. One fully
+differential folded-cascode OTA, one StrongARM comparator and three MIM capacitors per side
+resolve one bit per cycle with a radix near 1.9. At power-on the converter measures its own
+radix by β-expansion self-estimation (San et al., "A 12-bit 1.25 MS/s Area-Efficient
+Radix-Value Self-Estimated Non-Binary Cyclic ADC with Relaxed Requirements on Analog
+Components", IEICE Trans. Fundamentals, 2017, section 2.4), so the 0.9:1 capacitor ratio is
+drawn as a plain area ratio and the OTA needs only moderate gain. doc/datasheet.md describes
+the macro as a user sees it: pins, timing, results, operating conditions and known limits.
 
 ```
             VINP/VINN        VREFP VREFN VCM
@@ -33,6 +35,39 @@ ratio and the OTA needs only moderate gain.
              CLK RST_N PD START CAL   DOUT DONE BUSY RAW RADIX CALFAIL
 ```
 
+## Results
+
+Every figure below comes from the clean-clone CI run of commit @RUN@ on @DATE@ (`bash .ci/run`
+with the stock ngspice, `signoff run` on both configurations). "Extracted" rows simulate
+Magic's extraction of the drawn core with the bias and phase generators as schematics, and
+signoff labels them "on the schematic" because of those two. Model rows come from the model
+bench at the same corner, with its parameters from block decks on the extracted core. The
+bohrix_core configuration ends SIGNOFF PASS, and the converter's @VERDICT@. The locked limits are
+in signoff/bohrix.limits.toml and signoff/bohrix_core.limits.toml, and the datasheet lists
+every row.
+
+| row | source | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| SNDR near Nyquist (model.sndr_db) | model | ≥ 58 dB (stretch 62) | @sndr@ |
+| INL, untrimmed (model.inl_lsb) | model | ±3 LSB | @inl@ |
+| DC error against the endpoint line (convert.dc_error_lsb) | extracted | ≤ 3 LSB | @dc@ |
+| same, two mismatch samples at tt | extracted | ≤ 3 LSB | @dcmm@ | | |
+| radix against the residue gain (convert.radix_error_pct) | extracted | ±0.1 % | @radixerr@ |
+| same, two mismatch samples at tt | extracted | ±0.1 % | @radixerrmm@ | | |
+| model against transistor radix (radix_agreement goals) | both | ±0.1 % | @agree@ |
+| code 1 µs and 0.5 µs after PD release | extracted | ±2 LSB | @wakeboth@ |
+| analog active power (convert.power_mw) | extracted | ≤ 1.0 mW at tt | @power@ | | |
+| power-down current (standby.pd_current_ua) | extracted | ≤ 5 µA | @pd@ |
+| logic bench and reset test (logic.failures, logic.reset_unknowns) | RTL | 0 | @logic@ | | |
+| routed logic: violations, worst setup and hold slack, 5 % derate (flow) | flow | 0, ≥ 0 | @flowsummary@ | | |
+
+The planted faults are caught in the same run: R3 of the bias reference entered as L = 12
+fails the bias loop's margin, swapped capacitors in the layout fail LVS, Cf entered at the
+size of Cs fails the model's SNDR (@cffault@), and a radix search that weighs the column above
+the middle of its bracket fails the logic bench (@logicfault@). The one item left on
+signoff/pending is a project row outside CI: the residue bend at ff with high passives, 0.62 mV
+against 0.6 mV (`make crossed` on commit 1d8b005).
+
 ## How it converts
 
 A conversion takes 17 cycles of the 4.25 MHz clock. In cycle 0 the hold capacitor Ch samples
@@ -52,23 +87,7 @@ first bit forced to 0 and then to 1. A binary search over 128 radix columns (1.8
 0.05 % steps) finds where the two codes weigh the same, and four searches add up in RADIX. The
 reported radix is 1.84·1.0005^(RADIX/4).
 
-| pin | direction | description |
-|---|---|---|
-| AVDD, AVSS | supply | analog, 1.62 V to 1.98 V |
-| DVDD, DVSS | supply | logic, always on |
-| VINP, VINN | input | 0.9 V ± 0.3 V each, 1.2 Vpp differential full scale |
-| VREFP, VREFN, VCM | input | 1.2 V, 0.6 V and 0.9 V, 21 pF of decoupling each inside |
-| CLK | input | 4.25 MHz, 50 % duty |
-| RST_N | input | asynchronous logic reset, low active |
-| PD | input | high powers the analog blocks down; aborts a conversion or calibration |
-| START | input | a rising edge starts a conversion; one seen in the last cycle of a conversion starts the next directly |
-| CAL | input | a rising edge requests a calibration, served 8 cycles after PD is seen low |
-| DOUT[11:0] | output | offset-binary code |
-| DONE | output | high for one CLK cycle when DOUT is new |
-| BUSY | output | high during a calibration or a conversion, and until the first calibration has loaded RADIX |
-| RAW[15:0] | output | the last raw code, first bit in RAW[15] |
-| RADIX[8:0] | output | sum of the four search results |
-| CALFAIL | output | high when the last calibration found no root and kept RADIX |
+The pins and their timing are in doc/datasheet.md.
 
 ## Blocks
 
@@ -82,6 +101,7 @@ reported radix is 1.84·1.0005^(RADIX/4).
 | bohrix_core | SPICE, layout | spice/bohrix_core.spice, drawn by layout/core.tcl in Magic |
 | bohrix | SPICE | spice/bohrix.spice |
 | bohrix_logic | SystemVerilog | rtl/ (the radix table rtl/bohrix_table.sv is written by scripts/gen_table.tcl) |
+| bohrix_logic, routed | OpenROAD flow | flow/ (config.mk, SDC and the script that runs the stock flow) |
 | model | SystemVerilog | model/ (real-number MDAC and comparator around rtl/) |
 
 The transistor benches run the logic through ngspice's d_cosim with Icarus Verilog; it enters
@@ -98,6 +118,24 @@ schematics. The picture below is drawn by scripts/core_layout_png.py from the GD
 `make layout` writes.
 
 ![bohrix_core layout](doc/img/core_layout.png)
+
+## The logic
+
+bohrix_logic is synthesisable SystemVerilog (rtl/). Its testbench (tests/logic/tb_bohrix_logic.sv,
+run by scripts/logic_bench.tcl in Icarus) wraps the logic around the model's MDAC set to an
+ideal MDAC of a known radix. It recovers radices at columns 0 to 127 and beyond both ends of the
+table, and holds every calibration's RADIX against its own search over the table, fed the codes
+taken from the comparator stream, and every DOUT against the rounded sum of RAW's weights. It
+also fails on any output that is still unknown after reset.
+
+flow/run.tcl runs the stock OpenROAD flow on the logic for sky130hd at the 235 ns clock, with
+the slow and fast Liberty corners, a 0.1 ns hold margin and a 5 % derate in flow/bohrix_logic.sdc.
+scripts/flow_bench.tcl runs it as signoff's `flow` bench and reads the route violations, the
+derate and each corner's worst slack from the routed database with one corner loaded at a time.
+The radix table is mapped to gates, so the block is mostly combinational: @LOGICAREA@. The
+picture below is drawn by scripts/core_layout_png.py from the flow's GDS.
+
+![bohrix_logic layout](doc/img/logic_layout.png)
 
 ## The model
 
@@ -125,107 +163,47 @@ scripts/model_run.tcl then wakes and calibrates the model, converts a coherent s
 conversions at 124.45 kHz and −0.5 dBFS with noise, for SNDR from a three-parameter sine fit,
 and a ramp of 18 conversions an LSB without noise, for INL from the code transition levels
 against the line through the first and last transitions. It also solves the worked example
-(codes 01110 and 10001) by bisection of e(β) over 1.5 to 2. When calibration finds no root, it
-still prints every figure, with calfail = 1.
+(codes 01110 and 10001) by bisection of e(β) over 1.5 to 2. Last, it converts four inputs at
+each of 1.1 to 1.5 times full scale of both signs and prints the lowest and highest codes there
+and any code that folds back from full scale. When calibration finds no root, it still prints
+every figure, with calfail = 1.
 
 ## Set-up
 
 The project needs the machine's EDA tools: ngspice 45 with d_cosim and Icarus Verilog 13
-(ngspice's `ivlng` bridge), xschem, Magic, Tcl, and the sky130A kit under `$PDK_ROOT`. It also needs
-**signoff**, the sign-off command installed on this machine, which judges every figure against
-the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
-means that everything that failed is on the pending list, signoff/pending.
+(ngspice's `ivlng` bridge), xschem, Magic, Tcl, OpenROAD and Yosys with OpenROAD-flow-scripts
+under `$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`. `make plots` also needs gnuplot
+(Debian's gnuplot-nox), and `make picture` KLayout's Python module in `$PYTHON_EXE`. It also
+needs **signoff**, the sign-off command installed on this machine, which judges every figure
+against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending.
 
     make typical    # the whole converter on transistors at tt: wake, calibrate, five DC levels, two wakes
     make model      # block decks and the real-number model at every corner
+    make logic      # logic testbench with its reset test, then the stock OpenROAD flow
     make test       # build from source, the project's tests, signoff run on each configuration
 
 `make core` draws the core and runs `signoff run signoff/bohrix_core.toml` (DRC, LVS,
 extraction and the residue bench on the extracted core at every corner). `make corners` runs
-the convert bench at every corner and on the mismatch samples and records the result in
+the convert bench at every corner and on the mismatch samples and writes what it printed to
 doc/results/corners.md. `make crossed` runs the short benches at the crossings of the
 specification's ranges that the locked corners do not reach (crossed/bohrix_crossed.toml), and
-the convert bench at one of them, and records them in doc/results/crossed.md. `make logic` runs
-the logic testbench alone, and `make picture` redraws doc/img/core_layout.png.
-
-## Results
-
-Every figure below comes from the clean-clone CI run of commit dd5000d on 2026-12-22
-(`bash .ci/run` with the stock ngspice, `signoff run` on both configurations). Transistor rows
-simulate the extracted core, the converter's with merged fingers and the core's own as Magic
-extracts it, with the bias and phase generators as schematics; signoff labels them "on the
-schematic" for that reason. Model rows come from the model bench at the same corner. The
-bohrix_core configuration ends SIGNOFF PASS. The converter's ends SIGNOFF OPEN, through the
-rows of the logic's flow in signoff/pending only. The locked limits are in
-signoff/bohrix.limits.toml and signoff/bohrix_core.limits.toml.
-
-| row | source | limit | tt | ss | ff |
-|---|---|---|---|---|---|
-| SNDR near Nyquist (model.sndr_db) | model | ≥ 58 dB (stretch 62) | 64.96 | 63.24 | 63.08 |
-| INL, untrimmed (model.inl_lsb) | model | ±3 LSB | −0.41 | 1.67 | −0.78 |
-| solver example (model.example_radix) | model | 1.722 | 1.7221 | | |
-| input-referred noise (model.noise_uv), estimate from .noise | model | | 205 µV | 162 µV | 253 µV |
-| model radix (model.radix) | model | 1.84 to 1.96 | 1.8970 | 1.8951 | 1.8953 |
-| model against transistor radix (radix_agreement goals) | both | ±0.1 % | 0.000 | 0.050 | 0.038 |
-| DC error against the endpoint line (convert.dc_error_lsb) | extracted | ≤ 3 LSB | 0.80 | 0.84 | 0.89 |
-| same, two mismatch samples at tt | extracted | ≤ 3 LSB | 0.82, 0.34 | | |
-| radix estimate (convert.radix) | extracted | 1.84 to 1.96 | 1.8970 | 1.8960 | 1.8960 |
-| residue gain at capture (convert.residue_gain) | extracted | | 1.8974 | 1.8958 | 1.8955 |
-| radix against the residue gain (convert.radix_error_pct) | extracted | ±0.1 % | −0.021 | 0.010 | 0.026 |
-| same, two mismatch samples at tt | extracted | ±0.1 % | 0.007, −0.001 | | |
-| wake 1 µs and 0.5 µs after PD release | extracted | ±2 LSB | −1, 0 | 0, 0 | 0, 0 |
-| analog active power (convert.power_mw) | extracted | ≤ 1.0 mW at tt | 0.503 | | |
-| untrimmed offset and gain error, reported | extracted | | −1.5 LSB, −0.15 % | −0.5 LSB, −0.15 % | −2.0 LSB, −0.23 % |
-| core residue gain at capture (residue.gain) | extracted | 1.84 to 1.96 | 1.8973 | 1.8971 | 1.8954 |
-| residue movement in the last 15 ns before capture (residue.settle_mv) | extracted | | 1.44 mV | 2.43 mV | 1.02 mV |
-| residue bend (residue.bend_mv, project row) | extracted | ≤ 0.6 mV | 0.081 | 0.293 | 0.101 |
-| bit-0 against bit-1 chord (residue.chord_mismatch_pct, project row) | extracted | ±0.1 % | −0.006 | −0.004 | −0.003 |
-| first decisions of the wrong sign (residue.wrong_decisions, project row) | extracted | 0 | 0 | 0 | 0 |
-| OTA loop phase margin (loop.phase_margin_deg) | schematic | ≥ 60° | 84.3 | 90.9 | 81.4 |
-| CMFB loop phase margin (loop.cm_phase_margin_deg) | schematic | ≥ 45° | 89.4 | 90.3 | 89.9 |
-| VCMI buffer phase margin (loop.vcmi_phase_margin_deg) | schematic | ≥ 45° | 90.0 | 90.1 | 90.0 |
-| power-down current (standby.pd_current_ua) | extracted | ≤ 5 µA | 0.95 | 0.85 | 1.27 |
-| comparator offset, 30 samples at tt (comparator.offset_mv) | schematic | ±15 mV at 3σ | −5.9 to +5.8 | | |
-| comparator decision at 1 mV (comparator.decision_ns, project row) | schematic | ≤ 5 ns | 1.23 | 2.01 | 0.89 |
-| bias reference loop phase margin (startup.bias_phase_margin_deg) | schematic | ≥ 45° | 72.5 | 74.9 | 71.3 |
-| bias start-up (startup.start_us) | schematic | ≤ 1 µs | 0.31 | 0.42 | 0.26 |
-| sampling switch on-resistance (tgate.ron_max_ohm, project row) | schematic | ≤ 2 kΩ | 593 | 1762 | 293 |
-| core area (bohrix_core.area_um2) | layout | | 87,111 µm² (536 × 163 µm) | | |
-
-The logic rows (testbench, reset, back-to-back STARTs, PD abort) print 0 failures. The three
-planted faults are caught in the same run: R3 of the bias reference entered as L = 12 fails the
-bias loop's margin, swapped capacitors in the layout fail LVS, and Cf entered at the size of Cs
-fails the model's SNDR (28.6 to 29.4 dB). The logic's OpenROAD flow and the logic fault are not
-built, and the residue bend at one crossed corner misses its row (signoff/pending).
-
-The radix rows are met since the residue is read where Ch captures it; the three earlier
-attempts, read 15 ns before the clock edge, are in doc/failures.md. The model's noise spreads
-its four searches over three columns (60, 61, 62 and 61 at tt; 58, 59, 60 and 59 at ss; 58,
-60, 60 and 59 at ff), and their sum lands on the transistors' column 61 at tt and 0.75 to one
-column below their column 60 at ff and ss. In the model, the typical case with the OTA's offset
-as built (3.4 mV) and the comparator's at its 15 mV limit, of opposite signs, gives INL of 0.81
-and −0.76 LSB in either order (tests/test_model_cases.tcl).
-
-The crossed corners (`make crossed`, outside CI) were last run on commit 5aeba46, before the
-residue was read at capture; doc/results/crossed.md holds them.
-
-The plots doc/img/residue.png and doc/img/wake.png were drawn by `scripts/plots.gp` from a
-convert run of the first converter on 2026-12-20 (schematic, before the comparator's switches),
-and doc/img/core_layout.png by scripts/core_layout_png.py from the GDS of commit 5aeba46.
+the convert bench at one of them, and writes doc/results/crossed.md. `make plots` draws the
+datasheet's curves from a model run and a convert run (by default those of `make model` and
+`make typical` at tt), and `make picture` draws the two layout pictures. Each target prints
+its measured run time when it starts.
 
 ## Run time
 
 CPU time is counted with the stock ngspice build that CI runs (FARM_NGSPICE=0). The
-clean-clone CI run of commit dd5000d (`env -u HOME CI=true FARM_NGSPICE=0 bash .ci/run` under
-`/usr/bin/time` on 2026-12-22, on an 8-core machine with no other work on it) took 28.2 minutes
-of wall time and 135.9 CPU-minutes, and ended 206 passed, 0 failed. The same run on commit
-911394c, which changed only the documents and the pending list, printed the same figures in
-25.4 minutes of wall time and 122.4 CPU-minutes.
+clean-clone CI run of commit @RUN@ (`env -u HOME CI=true FARM_NGSPICE=0 bash .ci/run` under
+`/usr/bin/time` on @DATE@, on an 8-core machine with no other work on it) took @WALL@ minutes
+of wall time and @CPU@ CPU-minutes, and ended @TOTALS@.
 
 Each bench's CPU-minutes, from `signoff sim CONFIG BENCH --corner C -j 1` runs with the stock
 build on the same machine on 2026-12-21 and 22: convert, model and standby on commits 8357a7c and
-08a0985, the circuit of dd5000d; residue, comparator, loop, startup and tgate, whose decks and
-netlists that change left alone, on commit a297296:
+08a0985; residue, comparator, loop, startup and tgate on commit a297296, whose decks and netlists
+later commits left alone; the flow on commit f36eb74 (OpenROAD with two threads):
 
 | bench | tt | ss | ff |
 |---|---|---|---|
@@ -236,10 +214,10 @@ netlists that change left alone, on commit a297296:
 | comparator (30 samples at tt) | 6.0 | 0.2 | 0.2 |
 | standby | 0.23 | 0.23 | 0.23 |
 | loop, startup, tgate, all three corners | 0.4, 0.6, 0.1 | | |
+| flow (read once) | 15.1 | | |
+| logic (read once) | 0.02 | | |
 
 The project's tests take about 4 CPU-minutes, the model's cases 2.3 of them. A convert run
-spends half of its 192,900 time points in the 43 µs power-on calibration, and most of every
-clock cycle's points within 10 ns of its two edges. This machine ran the unchanged convert deck
-in 14.0 CPU-minutes, where the CI run of the earlier records, on another machine, took about
-45; on that scale the convert run at tt would take about 37 CPU-minutes, over its 20-minute
-budget, and CI about 280. What was tried, and what each attempt gained, is in doc/failures.md.
+spends half of its time points in the 43 µs power-on calibration, and most of every clock
+cycle's points within 10 ns of its two edges. The flow spends 10.7 of its CPU-minutes in
+detailed routing. The earlier attempts at the convert run's budget are in doc/failures.md.

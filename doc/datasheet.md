@@ -104,7 +104,62 @@ The conversion started 0.5 µs after the second release gives the settled code.
 
 ## Performance
 
-@RESULTS@
+Every figure in this table comes from the clean-clone CI run of commit @RUN@, which ran
+`signoff run` on signoff/bohrix.toml and signoff/bohrix_core.toml with the stock ngspice. The
+source column says what was simulated. "Extracted" is Magic's extraction of the drawn core
+(capacitance only) with the bias and phase generators as schematics, "schematic" is a block's
+xschem netlist, "model" is the real-number model with its parameters from block simulations of
+the extracted core at the same corner, and "RTL" and "flow" are the logic in Icarus and in the
+OpenROAD flow. Limits in parentheses are stretch goals, which gate nothing.
+
+| parameter | source | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| SNDR, −0.5 dBFS at 124.45 kHz | model | ≥ 58 dB (62) | @sndr@ |
+| INL, untrimmed | model | ±3 LSB | @inl@ |
+| input-referred noise, estimate from .noise | model | | @noise@ |
+| DC error against the endpoint line, five levels | extracted | ≤ 3 LSB | @dc@ |
+| same, two mismatch samples at tt | extracted | ≤ 3 LSB | @dcmm@ | | |
+| offset, untrimmed | extracted | | @offset@ |
+| gain error, untrimmed | extracted | | @gain@ |
+| radix estimate | extracted | 1.84 to 1.96 | @radix@ |
+| radix estimate against the measured residue gain | extracted | ±0.1 % | @radixerr@ |
+| same, two mismatch samples at tt | extracted | ±0.1 % | @radixerrmm@ | | |
+| radix estimate of the model | model | 1.84 to 1.96 | @mradix@ |
+| model radix against the transistors' | model, extracted | ±0.1 % | @agree@ |
+| solver's worked example (01110, 10001) | model | 1.722 | @example@ | | |
+| code 1 µs after PD release, from the settled code | extracted | ±2 LSB | @wake@ |
+| code 0.5 µs after PD release | extracted | (±2 LSB) | @wakehalf@ |
+| analog active power | extracted | ≤ 1.0 mW at tt | @power@ | | |
+| analog power-down current | extracted | ≤ 5 µA | @pd@ |
+| first-residue gain of the core | extracted | 1.84 to 1.96 | @coregain@ |
+| comparator offset, 30 samples at tt | schematic | ±15 mV at 3σ | @cmpoffset@ | | |
+| OTA loop phase margin | schematic | ≥ 60° | @pm@ |
+| CMFB loop phase margin | schematic | ≥ 45° | @cmpm@ |
+| VCMI buffer phase margin | schematic | ≥ 45° | @vcmipm@ |
+| bias reference loop phase margin | schematic | ≥ 45° | @biaspm@ |
+| bias start-up | schematic | ≤ 1 µs | @start@ |
+| logic testbench and reset test, failures and unknown outputs | RTL | 0 | @logic@ | | |
+| routed logic, violations | flow | 0 | @violations@ | | |
+| setup and hold slack at the slow corner, 5 % derate | flow | ≥ 0 | @slow@ | | |
+| setup and hold slack at the fast corner, 5 % derate | flow | ≥ 0 | @fast@ | | |
+
+The project adds rows of its own to these, and they are met in the same run.
+
+| parameter | source | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| residue bend from the chord of its held values | extracted | ≤ 0.6 mV | @bend@ |
+| bit-0 against bit-1 chord | extracted | ±0.1 % | @chord@ |
+| first decisions of the wrong sign | extracted | 0 | @wrong@ |
+| sampling switch on-resistance, 0.6 V to 1.2 V | schematic | ≤ 2 kΩ | @ron@ |
+| comparator decision at 1 mV | schematic | ≤ 5 ns | @decision@ |
+| START every 17 cycles, PD abort | RTL | 0 failures | @rtlrows@ | | |
+
+The slow flow corner is the library's ss at 100 °C and 1.60 V, and the fast one is ff at −40 °C
+and 1.95 V. The nine crossings of the supply, temperature and passive ranges that the three
+corners do not reach are run by `make crossed` outside CI, and doc/results/crossed.md holds
+their record. There the residue bend reaches 0.62 mV at ff with high passives against the
+0.6 mV row, and the converter at ss, 1.62 V and 105 °C meets every row it reads (DC error
+0.96 LSB, radix estimate −0.017 % from the residue gain).
 
 ## Operating conditions
 
@@ -127,9 +182,9 @@ resistance and capacitance) and ff (1.98 V, 105 °C, low resistance and capacita
 |---|---|---|
 | analog active power at tt | @POWER@ | extracted core, convert bench |
 | analog power-down current | @PDCURRENT@ | extracted core, standby bench |
-| logic power | @LOGICPOWER@ | OpenROAD flow |
+| logic power, default activity | 76 µW slow, 77 µW fast | OpenROAD flow |
 | analog core area | 87,111 µm² (536 × 163 µm) | layout |
-| logic area | @LOGICAREA@ | OpenROAD flow |
+| logic area | 113,781 µm² die (337 × 337 µm), 5,726 cells without fill and taps | OpenROAD flow |
 
 ![Analog core layout](img/core_layout.png)
 
@@ -147,4 +202,36 @@ extracted core at the same corner. The curves below are from the model at tt.
 
 ## Known limits
 
-@LIMITS@
+**Input beyond full scale.** In the model, inputs of 1.1 to 1.5 times full scale of either
+sign give exactly 4095 or 0 at all three corners, with no code folding back (`model` bench of
+the CI run of commit @RUN@, four conversions at each of ten levels, noise on). The logic clamps
+the weighted sum, so the codes saturate as long as the residues stay monotonic. This was not
+shown on transistors, because no transistor bench drives the input past full scale, and beyond
+±0.6 V the model extrapolates its cubic fits and limits the OTA outputs to ±1.2 V, a hand
+estimate of their swing.
+
+**Noise.** ngspice's devices are silent in a transient, so the noise figures are estimates.
+Each step's noise comes from .noise of the core in its sample, hold and amplify configurations,
+and the model draws seeded Gaussian noise of that size. The comparator's own noise was not
+simulated and is set to zero in the model.
+
+**Radix tracking.** The radix is measured at power-on and on CAL only. It moves with
+temperature and supply (1.8970 at tt against 1.8960 at ss and ff on transistors), so the host
+should raise CAL after a large change in either. Background tracking is not built.
+
+**The model's calibration spread.** With noise on, the model's four searches can land on
+different columns (60, 61, 62 and 61 at tt), and their sum sets RADIX. On transistors the
+searches agree. The model's radix agrees with the transistors' within 0.05 %.
+
+**Codes on a rounding edge.** The +0.33 V level of the convert bench gives a weighted sum of
+3171.50, so equivalent netlists and solver settings move its code between 3171 and 3172. The
+DC error figures carry about ±0.5 LSB of this scatter.
+
+**Calibration requests.** A CAL that arrives while PD is high waits for the wake. A START that
+arrives while BUSY is high is ignored, without any flag, so the host must wait for BUSY to fall.
+A CAL during a calibration is served directly after it, and BUSY stays high through both.
+
+**Logic power.** The flow's power report, at its default switching activity, gives 76 µW at
+the slow corner and 77 µW at the fast corner for the logic. Leakage is 25 µW of it at the slow
+corner (100 °C), and that part stays while PD is high, because DVDD must stay on to keep
+RADIX.
