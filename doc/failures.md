@@ -349,3 +349,24 @@ Each entry is a failure met while building bohrix, with its cause and the fix.
   its residue at the outputs. The model's own chord, through its sample, hold and amplify
   lines, gives 1.8970, so the model bench prints that one as chord_gain and names the other
   captured_chord_gain. Where the 0.23 % between the two readings comes from was not run down.
+
+## Logic flow
+
+- **The radix table stopped synthesis.** Yosys reads the 128-way case statement of the table
+  as a 14,720-bit ROM, and the flow refused it against its 4,096-bit memory ceiling. The
+  ceiling is raised to 16,384 bits in flow/config.mk, so the ROM is mapped to gates.
+- **FORCE and FBIT against a 2 ns budget.** They were first required to settle 2 ns after CLK
+  falls, and after routing they arrived about 2.5 ns after the fall at the slow corner (−0.51
+  ns). A scratch ngspice run of the unloaded phase generator put P2's rise 3.5 ns after CLK's
+  fall at the earliest (ff, −40 °C), so the budget is now 3 ns, with 0.26 ns of slack left.
+- **Routing time.** At 45 % utilisation the first detailed-route pass left 4,081 violations,
+  mostly met1 shorts between the table's gates, and the whole flow took about 31 CPU-minutes.
+  35 % utilisation with a placement density of 0.5 still took 27. Cell padding (two sites in
+  global placement, one in detailed placement), a density of 0.6 and less met1 capacity in
+  global routing brought the first pass to 1,556 violations and the flow to 15 CPU-minutes.
+- **Empty reports.** The flow's DRC and antenna reports are empty files when clean, so an
+  empty file proves nothing. The bench takes the counts from the route log's last violation
+  and antenna lines and fails unless the reports agree.
+- **A solid layout picture.** The routed GDS has a marker layer over the whole core that the
+  kit's colour file draws solid, so the first picture was one magenta square. The picture
+  script hides the marker layers.
