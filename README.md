@@ -2,14 +2,14 @@
 
 bohrix is a 12-bit non-binary cyclic ADC hard macro for SKY130. It converts a 1.2 Vpp
 differential input at 250 kS/s from a 4.25 MHz clock and a 1.8 V supply, 17 clock cycles a
-conversion, and draws about 0.5 mW while converting and about 1 µA in power-down. One fully
-differential folded-cascode OTA, one StrongARM comparator and three MIM capacitors per side
-resolve one bit per cycle with a radix near 1.9. At power-on the converter measures its own
-radix by β-expansion self-estimation (San et al., "A 12-bit 1.25 MS/s Area-Efficient
-Radix-Value Self-Estimated Non-Binary Cyclic ADC with Relaxed Requirements on Analog
-Components", IEICE Trans. Fundamentals, 2017, section 2.4), so the 0.9:1 capacitor ratio is
-drawn as a plain area ratio and the OTA needs only moderate gain. doc/datasheet.md describes
-the macro as a user sees it: pins, timing, results, operating conditions and known limits.
+conversion. Its analog blocks draw about 0.5 mW while converting and about 1 µA in power-down.
+One fully differential folded-cascode OTA, one StrongARM comparator and three MIM capacitors per
+side resolve one bit per cycle with a radix near 1.9. At power-on the converter measures its own
+radix by β-expansion self-estimation (San et al., "A 12-bit 1.25 MS/s Area-Efficient Radix-Value
+Self-Estimated Non-Binary Cyclic ADC with Relaxed Requirements on Analog Components", IEICE
+Trans. Fundamentals, 2017, section 2.4), so the 0.9:1 capacitor ratio is drawn as a plain area
+ratio and the OTA needs only moderate gain. doc/datasheet.md describes the macro as a user sees
+it: pins, timing, results, operating conditions and known limits.
 
 ```
             VINP/VINN        VREFP VREFN VCM

@@ -9,8 +9,8 @@ no accuracy. The radix itself is never trimmed. After power-on, and on request, 
 measures it by β-expansion self-estimation and weighs the bits with what it measured.
 
 The macro was designed for the multiplexed resistive-bridge channels of a sensor chip, which
-powers it down between bursts. It draws about 1 µA in power-down and is back to full accuracy
-0.5 µs after PD is released.
+powers it down between bursts. Its analog blocks draw about 1 µA in power-down, and it is back
+to full accuracy 0.5 µs after PD is released.
 
 ```
               VINP VINN   VREFP VREFN VCM
@@ -215,9 +215,9 @@ Each step's noise comes from .noise of the core in its sample, hold and amplify 
 and the model draws seeded Gaussian noise of that size. The comparator's own noise was not
 simulated and is set to zero in the model.
 
-**Radix tracking.** The radix is measured at power-on and on CAL only. It moves with
-temperature and supply (1.8970 at tt against 1.8960 at ss and ff on transistors), so the host
-should raise CAL after a large change in either. Background tracking is not built.
+**Radix tracking.** The radix is measured at power-on and on CAL only. It differs between
+corners (@radix@ at tt, ss and ff on transistors), so the host should raise CAL after a large
+change of temperature or supply. Background tracking is not built.
 
 **The model's calibration spread.** With noise on, the model's four searches can land on
 different columns (60, 61, 62 and 61 at tt), and their sum sets RADIX. On transistors the
