@@ -45,7 +45,7 @@ typical: netlist rtl layout merged
 
 # convert at every corner and under mismatch, recorded in doc/results
 corners: netlist rtl layout merged
-	@echo "corners: five convert runs on five cores, 57 CPU-minutes with the stock ngspice as measured one run at a time (commits 8357a7c and 08a0985)"
+	@echo "corners: five convert runs on five cores, measured at 15 minutes and 69 CPU-minutes with the stock ngspice, build included (commit 3dea625)"
 	tclsh scripts/corners.tcl $(CONFIG)
 
 # short benches at the crossings of the specification's ranges, convert at the worst one
