@@ -106,7 +106,7 @@ plots:
 
 # everything CI runs
 test: netlist rtl layout merged
-	@echo "test: everything CI runs, measured at 25.4 minutes and 122.4 CPU-minutes on eight cores (commit 911394c), before the flow bench added 15 CPU-minutes"
+	@echo "test: everything CI runs, measured at 28.4 minutes and 129.9 CPU-minutes on eight cores (commit d7c8905)"
 	tclsh tests/run.tcl $(CONFIGS)
 
 clean:

@@ -37,36 +37,36 @@ it: pins, timing, results, operating conditions and known limits.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit @RUN@ on @DATE@ (`bash .ci/run`
-with the stock ngspice, `signoff run` on both configurations). "Extracted" rows simulate
-Magic's extraction of the drawn core with the bias and phase generators as schematics, and
-signoff labels them "on the schematic" because of those two. Model rows come from the model
+Every figure below comes from the clean-clone CI run of commit d7c8905 on 2026-12-22 (`bash
+.ci/run` with the stock ngspice, `signoff run` on both configurations). "Extracted" rows
+simulate Magic's extraction of the drawn core with the bias and phase generators as schematics,
+and signoff labels them "on the schematic" because of those two. Model rows come from the model
 bench at the same corner, with its parameters from block decks on the extracted core. The
-bohrix_core configuration ends SIGNOFF PASS, and the converter's @VERDICT@. The locked limits are
-in signoff/bohrix.limits.toml and signoff/bohrix_core.limits.toml, and the datasheet lists
-every row.
+bohrix_core configuration ends SIGNOFF PASS, and the converter's ends SIGNOFF PASS too. The
+locked limits are in signoff/bohrix.limits.toml and signoff/bohrix_core.limits.toml, and the
+datasheet lists every row.
 
 | row | source | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| SNDR near Nyquist (model.sndr_db) | model | ≥ 58 dB (stretch 62) | @sndr@ |
-| INL, untrimmed (model.inl_lsb) | model | ±3 LSB | @inl@ |
-| DC error against the endpoint line (convert.dc_error_lsb) | extracted | ≤ 3 LSB | @dc@ |
-| same, two mismatch samples at tt | extracted | ≤ 3 LSB | @dcmm@ | | |
-| radix against the residue gain (convert.radix_error_pct) | extracted | ±0.1 % | @radixerr@ |
-| same, two mismatch samples at tt | extracted | ±0.1 % | @radixerrmm@ | | |
-| model against transistor radix (radix_agreement goals) | both | ±0.1 % | @agree@ |
-| code 1 µs and 0.5 µs after PD release | extracted | ±2 LSB | @wakeboth@ |
-| analog active power (convert.power_mw) | extracted | ≤ 1.0 mW at tt | @power@ | | |
-| power-down current (standby.pd_current_ua) | extracted | ≤ 5 µA | @pd@ |
-| logic bench and reset test (logic.failures, logic.reset_unknowns) | RTL | 0 | @logic@ | | |
-| routed logic: violations, worst setup and hold slack, 5 % derate (flow) | flow | 0, ≥ 0 | @flowsummary@ | | |
+| SNDR near Nyquist (model.sndr_db) | model | ≥ 58 dB (stretch 62) | 64.96 dB | 63.24 dB | 63.08 dB |
+| INL, untrimmed (model.inl_lsb) | model | ±3 LSB | −0.41 LSB | 1.67 LSB | −0.78 LSB |
+| DC error against the endpoint line (convert.dc_error_lsb) | extracted | ≤ 3 LSB | 0.80 LSB | 0.84 LSB | 0.89 LSB |
+| same, two mismatch samples at tt | extracted | ≤ 3 LSB | 0.82 and 0.34 LSB | | |
+| radix against the residue gain (convert.radix_error_pct) | extracted | ±0.1 % | −0.021 % | +0.010 % | +0.026 % |
+| same, two mismatch samples at tt | extracted | ±0.1 % | +0.007 and −0.001 % | | |
+| model against transistor radix (radix_agreement goals) | both | ±0.1 % | 0.000 % | 0.050 % | 0.037 % |
+| code 1 µs and 0.5 µs after PD release | extracted | ±2 LSB | −1, 0 LSB | 0, 0 LSB | 0, 0 LSB |
+| analog active power (convert.power_mw) | extracted | ≤ 1.0 mW at tt | 0.503 mW | | |
+| power-down current (standby.pd_current_ua) | extracted | ≤ 5 µA | 0.95 µA | 0.85 µA | 1.27 µA |
+| logic bench and reset test (logic.failures, logic.reset_unknowns) | RTL | 0 | 0 and 0 | | |
+| routed logic: violations, worst setup and hold slack, 5 % derate (flow) | flow | 0, ≥ 0 | 0; 0.245 ns; 0.128 ns | | |
 
-The planted faults are caught in the same run: R3 of the bias reference entered as L = 12
-fails the bias loop's margin, swapped capacitors in the layout fail LVS, Cf entered at the
-size of Cs fails the model's SNDR (@cffault@), and a radix search that weighs the column above
-the middle of its bracket fails the logic bench (@logicfault@). The one item left on
-signoff/pending is a project row outside CI: the residue bend at ff with high passives, 0.62 mV
-against 0.6 mV (`make crossed` on commit 1d8b005).
+The planted faults are caught in the same run: R3 of the bias reference entered as L = 12 fails
+the bias loop's margin, swapped capacitors in the layout fail LVS, Cf entered at the size of Cs
+fails the model's SNDR (28.6 to 29.4 dB), and a radix search that weighs the column above the
+middle of its bracket fails the logic bench (19 misses against none in the earlier bench). The
+one item left on signoff/pending is a project row outside CI: the residue bend at ff with high
+passives, 0.62 mV against 0.6 mV (`make crossed` on commit 1d8b005).
 
 ## How it converts
 
@@ -121,19 +121,22 @@ schematics. The picture below is drawn by scripts/core_layout_png.py from the GD
 
 ## The logic
 
-bohrix_logic is synthesisable SystemVerilog (rtl/). Its testbench (tests/logic/tb_bohrix_logic.sv,
-run by scripts/logic_bench.tcl in Icarus) wraps the logic around the model's MDAC set to an
-ideal MDAC of a known radix. It recovers radices at columns 0 to 127 and beyond both ends of the
-table, and holds every calibration's RADIX against its own search over the table, fed the codes
-taken from the comparator stream, and every DOUT against the rounded sum of RAW's weights. It
-also fails on any output that is still unknown after reset.
+bohrix_logic is synthesisable SystemVerilog (rtl/). Its testbench
+(tests/logic/tb_bohrix_logic.sv, run by scripts/logic_bench.tcl in Icarus) wraps the logic
+around the model's MDAC set to an ideal MDAC of a known radix. It recovers radices at eight
+columns from 0 to 127, at six radices between them and beyond both ends of the table, and holds
+every calibration's RADIX against its own search over the table, fed the codes taken from the
+comparator stream, and every DOUT against the rounded sum of RAW's weights. It also fails on any
+output that is still unknown after reset.
 
 flow/run.tcl runs the stock OpenROAD flow on the logic for sky130hd at the 235 ns clock, with
-the slow and fast Liberty corners, a 0.1 ns hold margin and a 5 % derate in flow/bohrix_logic.sdc.
-scripts/flow_bench.tcl runs it as signoff's `flow` bench and reads the route violations, the
-derate and each corner's worst slack from the routed database with one corner loaded at a time.
-The radix table is mapped to gates, so the block is mostly combinational: @LOGICAREA@. The
-picture below is drawn by scripts/core_layout_png.py from the flow's GDS.
+the slow and fast Liberty corners, a 0.1 ns hold margin and a 5 % derate in
+flow/bohrix_logic.sdc. scripts/flow_bench.tcl runs it as signoff's `flow` bench and reads the
+route violations, the derate and each corner's worst slack from the routed database with one
+corner loaded at a time. The radix table is mapped to gates, so the block is mostly
+combinational: 5,933 cells without fill and tap cells (185 of them flip-flops), 44,538 µm² of
+cells at 39.5 % utilisation on a 340 × 340 µm die. The picture below is drawn by
+scripts/core_layout_png.py from the flow's GDS in the CI run of commit d7c8905.
 
 ![bohrix_logic layout](doc/img/logic_layout.png)
 
@@ -196,14 +199,14 @@ its measured run time when it starts.
 ## Run time
 
 CPU time is counted with the stock ngspice build that CI runs (FARM_NGSPICE=0). The
-clean-clone CI run of commit @RUN@ (`env -u HOME CI=true FARM_NGSPICE=0 bash .ci/run` under
-`/usr/bin/time` on @DATE@, on an 8-core machine with no other work on it) took @WALL@ minutes
-of wall time and @CPU@ CPU-minutes, and ended @TOTALS@.
+clean-clone CI run of commit d7c8905 (`env -u HOME CI=true FARM_NGSPICE=0 bash .ci/run` under
+`/usr/bin/time` on 2026-12-22, on an 8-core machine with no other work on it) took 28.4 minutes
+of wall time and 129.9 CPU-minutes, and ended 273 passed, 0 failed.
 
 Each bench's CPU-minutes, from `signoff sim CONFIG BENCH --corner C -j 1` runs with the stock
-build on the same machine on 2026-12-21 and 22: convert, model and standby on commits 8357a7c and
-08a0985; residue, comparator, loop, startup and tgate on commit a297296, whose decks and netlists
-later commits left alone; the flow on commit f36eb74 (OpenROAD with two threads):
+build on the same machine on 2026-12-21 and 22: convert, model and standby on commits 8357a7c
+and 08a0985; residue, comparator, loop, startup and tgate on commit a297296, whose decks and
+netlists later commits left alone; the flow on commit f36eb74 (OpenROAD with two threads):
 
 | bench | tt | ss | ff |
 |---|---|---|---|

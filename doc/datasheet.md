@@ -43,7 +43,8 @@ bits b(1) to b(16) with the table column k nearest the measured radix,
     x = Σ b(L)·(β(k) − 1)/β(k)^L,    β(k) = 1.84·1.0005^k,    k = 0 to 127,
 
 and DOUT is x rounded to 12 bits and limited to 0 to 4095. The transfer of one step is shown
-below for the extracted core at tt, with the ideal lines for β = 1.9.
+below for the extracted core at tt, with the ideal lines for β = 1.9. Its points are every step
+of the model bench's step deck in the run of commit 92e0b52, drawn by `make plots`.
 
 ![Residue transfer](img/residue_transfer.png)
 
@@ -90,21 +91,23 @@ output changes on a rising CLK edge.
 | power-on calibration, from PD low after reset | 191 cycles, 44.9 µs | includes the 8-cycle wake wait |
 | wake from PD | 0.5 µs | a conversion started then is within 2 LSB of the settled code |
 
-The cycle counts were read from an Icarus simulation of the logic with a START edge a quarter
-cycle after a rising CLK edge. BUSY stays high after reset until the power-on calibration has
-loaded RADIX, and a START is ignored while BUSY or PD is high. A CAL that arrives while PD is
-high is remembered and served eight cycles after PD falls. PD during a calibration aborts it,
-keeps RADIX, and leaves the request pending for the next wake. PD during a conversion aborts
-it without DONE, and DOUT and RAW keep the last result.
+The cycle counts follow from the RTL (each search is two 17-cycle conversions and 11 cycles of
+search) and were read from an Icarus run of the logic alone, with a START edge a quarter cycle
+after a rising CLK edge, in a scratch testbench that is not kept. BUSY stays high after reset
+until the power-on calibration has loaded RADIX, and a START is ignored while BUSY or PD is
+high. A CAL that arrives while PD is high is remembered and served eight cycles after PD falls.
+PD during a calibration aborts it, keeps RADIX, and leaves the request pending for the next
+wake. PD during a conversion aborts it without DONE, and DOUT and RAW keep the last result.
 
-The plot below shows two 5 µs power-downs from the convert bench at tt on the extracted core.
-The conversion started 0.5 µs after the second release gives the settled code.
+The plot below shows two 5 µs power-downs from the convert bench at tt on the extracted core
+(the run of commit 732d20b, drawn by `make plots`). The conversion started 0.5 µs after the
+second release gives the settled code.
 
 ![Wake from power-down](img/wake.png)
 
 ## Performance
 
-Every figure in this table comes from the clean-clone CI run of commit @RUN@, which ran
+Every figure in this table comes from the clean-clone CI run of commit d7c8905, which ran
 `signoff run` on signoff/bohrix.toml and signoff/bohrix_core.toml with the stock ngspice. The
 source column says what was simulated. "Extracted" is Magic's extraction of the drawn core
 (capacitance only) with the bias and phase generators as schematics, "schematic" is a block's
@@ -114,52 +117,53 @@ OpenROAD flow. Limits in parentheses are stretch goals, which gate nothing.
 
 | parameter | source | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| SNDR, −0.5 dBFS at 124.45 kHz | model | ≥ 58 dB (62) | @sndr@ |
-| INL, untrimmed | model | ±3 LSB | @inl@ |
-| input-referred noise, estimate from .noise | model | | @noise@ |
-| DC error against the endpoint line, five levels | extracted | ≤ 3 LSB | @dc@ |
-| same, two mismatch samples at tt | extracted | ≤ 3 LSB | @dcmm@ | | |
-| offset, untrimmed | extracted | | @offset@ |
-| gain error, untrimmed | extracted | | @gain@ |
-| radix estimate | extracted | 1.84 to 1.96 | @radix@ |
-| radix estimate against the measured residue gain | extracted | ±0.1 % | @radixerr@ |
-| same, two mismatch samples at tt | extracted | ±0.1 % | @radixerrmm@ | | |
-| radix estimate of the model | model | 1.84 to 1.96 | @mradix@ |
-| model radix against the transistors' | model, extracted | ±0.1 % | @agree@ |
-| solver's worked example (01110, 10001) | model | 1.722 | @example@ | | |
-| code 1 µs after PD release, from the settled code | extracted | ±2 LSB | @wake@ |
-| code 0.5 µs after PD release | extracted | (±2 LSB) | @wakehalf@ |
-| analog active power | extracted | ≤ 1.0 mW at tt | @power@ | | |
-| analog power-down current | extracted | ≤ 5 µA | @pd@ |
-| first-residue gain of the core | extracted | 1.84 to 1.96 | @coregain@ |
-| comparator offset, 30 samples at tt | schematic | ±15 mV at 3σ | @cmpoffset@ | | |
-| OTA loop phase margin | schematic | ≥ 60° | @pm@ |
-| CMFB loop phase margin | schematic | ≥ 45° | @cmpm@ |
-| VCMI buffer phase margin | schematic | ≥ 45° | @vcmipm@ |
-| bias reference loop phase margin | schematic | ≥ 45° | @biaspm@ |
-| bias start-up | schematic | ≤ 1 µs | @start@ |
-| logic testbench and reset test, failures and unknown outputs | RTL | 0 | @logic@ | | |
-| routed logic, violations | flow | 0 | @violations@ | | |
-| setup and hold slack at the slow corner, 5 % derate | flow | ≥ 0 | @slow@ | | |
-| setup and hold slack at the fast corner, 5 % derate | flow | ≥ 0 | @fast@ | | |
+| SNDR, −0.5 dBFS at 124.45 kHz | model | ≥ 58 dB (62) | 64.96 dB | 63.24 dB | 63.08 dB |
+| INL, untrimmed | model | ±3 LSB | −0.41 LSB | 1.67 LSB | −0.78 LSB |
+| input-referred noise, estimate from .noise | model | | 205 µV | 162 µV | 253 µV |
+| DC error against the endpoint line, five levels | extracted | ≤ 3 LSB | 0.80 LSB | 0.84 LSB | 0.89 LSB |
+| same, two mismatch samples at tt | extracted | ≤ 3 LSB | 0.82 and 0.34 LSB | | |
+| offset, untrimmed | extracted | | −1.5 LSB | −0.5 LSB | −2.0 LSB |
+| gain error, untrimmed | extracted | | −0.15 % | −0.15 % | −0.23 % |
+| radix estimate | extracted | 1.84 to 1.96 | 1.8970 | 1.8960 | 1.8960 |
+| radix estimate against the measured residue gain | extracted | ±0.1 % | −0.021 % | +0.010 % | +0.026 % |
+| same, two mismatch samples at tt | extracted | ±0.1 % | +0.007 and −0.001 % | | |
+| radix estimate of the model | model | 1.84 to 1.96 | 1.8970 | 1.8951 | 1.8953 |
+| model radix against the transistors' | model, extracted | ±0.1 % | 0.000 % | 0.050 % | 0.037 % |
+| solver's worked example (01110, 10001) | model | 1.722 | 1.7221 | | |
+| code 1 µs after PD release, from the settled code | extracted | ±2 LSB | −1 LSB | 0 LSB | 0 LSB |
+| code 0.5 µs after PD release | extracted | (±2 LSB) | 0 LSB | 0 LSB | 0 LSB |
+| analog active power | extracted | ≤ 1.0 mW at tt | 0.503 mW | | |
+| analog power-down current | extracted | ≤ 5 µA | 0.95 µA | 0.85 µA | 1.27 µA |
+| first-residue gain of the core | extracted | 1.84 to 1.96 | 1.8973 | 1.8971 | 1.8954 |
+| comparator offset, 30 samples at tt | schematic | ±15 mV at 3σ | −5.9 to +5.8 mV | | |
+| OTA loop phase margin | schematic | ≥ 60° | 84.3° | 90.9° | 81.4° |
+| CMFB loop phase margin | schematic | ≥ 45° | 89.4° | 90.3° | 89.9° |
+| VCMI buffer phase margin | schematic | ≥ 45° | 90.0° | 90.1° | 90.0° |
+| bias reference loop phase margin | schematic | ≥ 45° | 72.5° | 74.9° | 71.3° |
+| bias start-up | schematic | ≤ 1 µs | 0.31 µs | 0.42 µs | 0.26 µs |
+| logic testbench and reset test, failures and unknown outputs | RTL | 0 | 0 and 0 | | |
+| routed logic, violations | flow | 0 | 0 | | |
+| setup and hold slack at the slow corner, 5 % derate | flow | ≥ 0 | 0.245 ns and 0.333 ns | | |
+| setup and hold slack at the fast corner, 5 % derate | flow | ≥ 0 | 1.711 ns and 0.128 ns | | |
 
 The project adds rows of its own to these, and they are met in the same run.
 
 | parameter | source | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| residue bend from the chord of its held values | extracted | ≤ 0.6 mV | @bend@ |
-| bit-0 against bit-1 chord | extracted | ±0.1 % | @chord@ |
-| first decisions of the wrong sign | extracted | 0 | @wrong@ |
-| sampling switch on-resistance, 0.6 V to 1.2 V | schematic | ≤ 2 kΩ | @ron@ |
-| comparator decision at 1 mV | schematic | ≤ 5 ns | @decision@ |
-| START every 17 cycles, PD abort | RTL | 0 failures | @rtlrows@ | | |
+| residue bend from the chord of its held values | extracted | ≤ 0.6 mV | 0.081 mV | 0.293 mV | 0.101 mV |
+| bit-0 against bit-1 chord | extracted | ±0.1 % | −0.006 % | −0.004 % | −0.003 % |
+| first decisions of the wrong sign | extracted | 0 | 0 | 0 | 0 |
+| sampling switch on-resistance, 0.6 V to 1.2 V | schematic | ≤ 2 kΩ | 593 Ω | 1762 Ω | 293 Ω |
+| comparator decision at 1 mV | schematic | ≤ 5 ns | 1.23 ns | 2.01 ns | 0.89 ns |
+| comparator's isolation switches open before CMPCLK rises, NMOS and PMOS | schematic | ≥ 0 ns | 0.27, 0.32 ns | 0.42, 0.48 ns | 0.20, 0.24 ns |
+| START every 17 cycles, PD abort | RTL | 0 failures | 0 and 0 | | |
 
 The slow flow corner is the library's ss at 100 °C and 1.60 V, and the fast one is ff at −40 °C
 and 1.95 V. The nine crossings of the supply, temperature and passive ranges that the three
 corners do not reach are run by `make crossed` outside CI, and doc/results/crossed.md holds
-their record. There the residue bend reaches 0.62 mV at ff with high passives against the
-0.6 mV row, and the converter at ss, 1.62 V and 105 °C meets every row it reads (DC error
-0.96 LSB, radix estimate −0.017 % from the residue gain).
+their record (commits fdb1f2a and 1d8b005). There the residue bend reaches 0.62 mV at ff with
+high passives against the 0.6 mV row, and the converter at ss, 1.62 V and 105 °C meets every row
+it reads (DC error 0.96 LSB, radix estimate −0.017 % from the residue gain).
 
 ## Operating conditions
 
@@ -178,13 +182,15 @@ resistance and capacitance) and ff (1.98 V, 105 °C, low resistance and capacita
 
 ## Power and area
 
+The figures come from the CI run of commit d7c8905, as the results above.
+
 | item | value | source |
 |---|---|---|
-| analog active power at tt | @POWER@ | extracted core, convert bench |
-| analog power-down current | @PDCURRENT@ | extracted core, standby bench |
-| logic power, default activity | 76 µW slow, 77 µW fast | OpenROAD flow |
+| analog active power at tt | 0.503 mW | extracted core, convert bench |
+| analog power-down current | 0.95 µA at tt, 1.27 µA at ff (105 °C) | extracted core, standby bench |
+| logic leakage, which stays in power-down | 25 µW at the slow corner (100 °C) | OpenROAD flow |
 | analog core area | 87,111 µm² (536 × 163 µm) | layout |
-| logic area | 113,781 µm² die (337 × 337 µm), 5,726 cells without fill and taps | OpenROAD flow |
+| logic area | 115,406 µm² die (340 × 340 µm), 5,933 cells without fill and tap cells | OpenROAD flow |
 
 ![Analog core layout](img/core_layout.png)
 
@@ -194,7 +200,11 @@ resistance and capacitance) and ff (1.98 V, 105 °C, low resistance and capacita
 
 The model is a real-number description of the MDAC and the comparator that runs around the
 macro's own logic. Its gains, offsets, settling and noise come from block simulations of the
-extracted core at the same corner. The curves below are from the model at tt.
+extracted core at the same corner. The curves below are from the model at tt in the run of
+commit 92e0b52, whose SNDR and INL equal those of the CI run above, and were drawn by `make
+plots`. The core's layout picture is drawn from the GDS of commit 5aeba46, whose devices and
+layout script later commits left alone, and the logic's from the flow's GDS in the CI run of
+commit d7c8905.
 
 ![INL](img/inl.png)
 
@@ -202,13 +212,13 @@ extracted core at the same corner. The curves below are from the model at tt.
 
 ## Known limits
 
-**Input beyond full scale.** In the model, inputs of 1.1 to 1.5 times full scale of either
-sign give exactly 4095 or 0 at all three corners, with no code folding back (`model` bench of
-the CI run of commit @RUN@, four conversions at each of ten levels, noise on). The logic clamps
-the weighted sum, so the codes saturate as long as the residues stay monotonic. This was not
-shown on transistors, because no transistor bench drives the input past full scale, and beyond
-±0.6 V the model extrapolates its cubic fits and limits the OTA outputs to ±1.2 V, a hand
-estimate of their swing.
+**Input beyond full scale.** In the model, inputs of 1.1 to 1.5 times full scale of either sign
+give exactly 4095 or 0 at all three corners, with no code folding back (`model` bench of the CI
+run of commit d7c8905, four conversions at each of ten levels, noise on). The logic clamps the
+weighted sum, so the codes saturate as long as the residues stay monotonic. This was not shown
+on transistors, because no transistor bench drives the input past full scale, and beyond ±0.6 V
+the model extrapolates its cubic fits and limits the OTA outputs to ±1.2 V, a hand estimate of
+their swing.
 
 **Noise.** ngspice's devices are silent in a transient, so the noise figures are estimates.
 Each step's noise comes from .noise of the core in its sample, hold and amplify configurations,
@@ -216,8 +226,8 @@ and the model draws seeded Gaussian noise of that size. The comparator's own noi
 simulated and is set to zero in the model.
 
 **Radix tracking.** The radix is measured at power-on and on CAL only. It differs between
-corners (@radix@ at tt, ss and ff on transistors), so the host should raise CAL after a large
-change of temperature or supply. Background tracking is not built.
+corners (1.8970 | 1.8960 | 1.8960 at tt, ss and ff on transistors), so the host should raise CAL
+after a large change of temperature or supply. Background tracking is not built.
 
 **The model's calibration spread.** With noise on, the model's four searches can land on
 different columns (60, 61, 62 and 61 at tt), and their sum sets RADIX. On transistors the
@@ -231,7 +241,10 @@ DC error figures carry about ±0.5 LSB of this scatter.
 arrives while BUSY is high is ignored, without any flag, so the host must wait for BUSY to fall.
 A CAL during a calibration is served directly after it, and BUSY stays high through both.
 
-**Logic power.** The flow's power report, at its default switching activity, gives 76 µW at
-the slow corner and 77 µW at the fast corner for the logic. Leakage is 25 µW of it at the slow
-corner (100 °C), and that part stays while PD is high, because DVDD must stay on to keep
-RADIX.
+**Logic power.** The logic's switching power was not simulated with the converter's own
+activity. The flow's vectorless power report gives 0.33 mW at the slow corner and 0.45 mW at
+the fast one, but it toggles every input at a default rate, and most of the logic is the radix
+table, whose column changes only during a calibration. Two runs of the flow on nearly the
+same RTL gave 0.08 mW and 0.33 mW at the slow corner, so the figure is not quoted as a
+result. The leakage, 25 µW at the slow corner (100 °C) in both runs, does not depend on
+activity, and it stays while PD is high, because DVDD must stay on to keep RADIX.

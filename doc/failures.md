@@ -305,6 +305,15 @@ Each entry is a failure met while building bohrix, with its cause and the fix.
   The OTA was left as it is; whether the 2.4 mV of movement at ss costs SNDR or INL is the
   model's to show.
 
+- **Residue bend at ff with high passives.** Among the crossings that `make crossed` runs
+  outside CI, ff at 1.98 V and 105 °C with high resistance and capacitance bends the first
+  residue most. It gave 1.59 mV against the core's 0.6 mV row before the outputs were shorted
+  in the sample cycle, 1.22 mV after (commit 5aeba46, residue read 15 ns before the clock edge)
+  and 0.62 mV once the residue was read where Ch captures it (commit 1d8b005). The residue there
+  still moves 5.5 mV in the last 15 ns before capture, against 0.7 to 3.5 mV at the other
+  crossings, which points to slower settling at that corner; this was not run down, and the
+  row stays in signoff/pending with its 0.62 mV.
+
 ## Model
 
 - **Keywords as names, again.** A testbench task called `parameter` and a variable called
