@@ -242,9 +242,10 @@ arrives while BUSY is high is ignored, without any flag, so the host must wait f
 A CAL during a calibration is served directly after it, and BUSY stays high through both.
 
 **Logic power.** The logic's switching power was not simulated with the converter's own
-activity. The flow's vectorless power report gives 0.33 mW at the slow corner and 0.45 mW at
-the fast one, but it toggles every input at a default rate, and most of the logic is the radix
-table, whose column changes only during a calibration. The flow bench on commit f36eb74 and the CI
-run of commit d7c8905, on nearly the same RTL, gave 0.08 mW and 0.33 mW at the slow corner, so the figure is not quoted as a
-result. The leakage, 25 µW at the slow corner (100 °C) in both runs, does not depend on
-activity, and it stays while PD is high, because DVDD must stay on to keep RADIX.
+activity. The flow's vectorless power report gives 0.33 mW at the slow corner and 0.45 mW at the
+fast one, but it toggles every input at a default rate, and most of the logic is the radix
+table, whose column changes only during a calibration. The flow bench on commit f36eb74 and the
+CI run of commit d7c8905, on nearly the same RTL, gave 0.08 mW and 0.33 mW at the slow corner,
+so the figure is not quoted as a result. The leakage, 25 µW at the slow corner (100 °C) in both
+runs, does not depend on activity, and it stays while PD is high, because DVDD must stay on to
+keep RADIX.
