@@ -217,12 +217,13 @@ drawn core and of the model's plan.
        same table, and DOUT from the rounded weighted sum of RAW.
      - tests/logic/tb_bohrix_logic.sv holds every calibration's RADIX against its own search
        over the table, fed the codes taken from the comparator stream, and every DOUT against
-       the rounded sum of RAW's weights, over columns 0 to 127 and four radices beyond the ends
+       the rounded sum of RAW's weights, at eight columns from 0 to 127, six radices between them
+       and four radices beyond the ends
        (CALFAIL, RADIX kept). The ``logic_search_column_off`` fault (the halving weighs the
        column above the middle) is caught by ``logic.failures``: 19 misses, against 0 in the
        earlier bench. An encoder one column high (81 misses), a halving that stops one step
        early (12) and a bracket moved to one past the middle (13) were run in scratch copies
-       and are caught too.
+       with the bench of commit 631c4fa and are caught too.
 
 As built, the comparator decides on held copies of the OTA outputs, behind switches that the
 phase generator opens after φ1 falls and before CMPCLK rises. Over 30 fixed-seed samples

@@ -120,7 +120,7 @@ set points [plot::transfer [file join $model_run model_step.txt]]
 lassign [plot::convert_corner [file join $convert_run run.sp]] corner vdd temp
 set data [file join $convert_run convert.dat]
 if {![file readable $data]} { plot::fail "no data file $data" }
-plot::check_columns $data {time done busy vout}
+plot::check_columns $data {time done busy pd vout xdut.sample}
 
 # data and labels for plots.gp
 set f [open [file join $out residue_transfer.dat] w]

@@ -114,6 +114,10 @@ test no-vout {convert data without the OTA output fails} -body {
     plot_data [runs no_vout convert.dat "time xdut.sample done busy vin pd\n0 0 0 1.8 0 1.8\n"]
 } -match glob -result {failed: plot_data: * has no column vout}
 
+test no-pd {convert data without PD fails} -body {
+    plot_data [runs no_pd convert.dat "time xdut.sample done busy vin vout\n0 0 0 1.8 0 0\n"]
+} -match glob -result {failed: plot_data: * has no column pd}
+
 test no-corner {a convert deck without its corner line fails} -body {
     plot_data [runs no_corner run.sp "* bohrix convert\n"]
 } -match glob -result {failed: plot_data: * names no corner}

@@ -94,10 +94,11 @@ output changes on a rising CLK edge.
 The cycle counts follow from the RTL (each search is two 17-cycle conversions and 11 cycles of
 search) and were read from an Icarus run of the logic alone, with a START edge a quarter cycle
 after a rising CLK edge, in a scratch testbench that is not kept. BUSY stays high after reset
-until the power-on calibration has loaded RADIX, and a START is ignored while BUSY or PD is
-high. A CAL that arrives while PD is high is remembered and served eight cycles after PD falls.
-PD during a calibration aborts it, keeps RADIX, and leaves the request pending for the next
-wake. PD during a conversion aborts it without DONE, and DOUT and RAW keep the last result.
+until the power-on calibration has loaded RADIX, and a START is ignored while PD is high or BUSY
+is high, except one seen in the last cycle of a conversion. A CAL that arrives while PD is high
+is remembered and served eight cycles after PD falls. PD during a calibration aborts it, keeps
+RADIX, and leaves the request pending for the next wake. PD during a conversion aborts it
+without DONE, and DOUT and RAW keep the last result.
 
 The plot below shows two 5 µs power-downs from the convert bench at tt on the extracted core
 (the run of commit 732d20b, drawn by `make plots`). The conversion started 0.5 µs after the
@@ -238,7 +239,8 @@ searches agree. The model's radix agrees with the transistors' within 0.05 %.
 DC error figures carry about ±0.5 LSB of this scatter.
 
 **Calibration requests.** A CAL that arrives while PD is high waits for the wake. A START that
-arrives while BUSY is high is ignored, without any flag, so the host must wait for BUSY to fall.
+arrives while BUSY is high is ignored without any flag, unless it is seen in the last cycle of
+a conversion, so the host must wait for BUSY to fall or time its START to that cycle.
 A CAL during a calibration is served directly after it, and BUSY stays high through both.
 
 **Logic power.** The logic's switching power was not simulated with the converter's own

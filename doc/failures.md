@@ -26,8 +26,9 @@ Each entry is a failure met while building bohrix, with its cause and the fix.
 
 - **BUSY low between two calibrations.** A CAL that arrived during a calibration was served
   directly after it, and BUSY fell for one cycle in between. A host that waits for BUSY to fall
-  could then send a START, which the synchroniser delivers after the second calibration has
-  begun, so the START was dropped and no DONE came. The exact logic bench found it, because its
+  could then send a START, which the synchroniser would deliver after the second calibration
+  had begun, so the START would be dropped and no DONE would come (reasoned from the RTL, not
+  run). The exact logic bench found the dip, because its
   two-CAL case had to wait for a second result after BUSY had fallen. BUSY now also covers the
   cycle in which a calibration is started, and the bench fails on any BUSY-low cycle before
   both results.
