@@ -106,7 +106,7 @@ plots:
 
 # everything CI runs
 test: netlist rtl layout merged
-	@echo "test: everything CI runs, measured at 28.4 minutes and 129.9 CPU-minutes on eight cores (commit d7c8905)"
+	@echo "test: everything CI runs, measured at 31.0 minutes and 139.6 CPU-minutes on eight cores (commit b85d362)"
 	tclsh tests/run.tcl $(CONFIGS)
 
 clean:

@@ -37,7 +37,7 @@ it: pins, timing, results, operating conditions and known limits.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit d7c8905 on 2026-12-22 (`bash
+Every figure below comes from the clean-clone CI run of commit b85d362 on 2026-12-22 (`bash
 .ci/run` with the stock ngspice, `signoff run` on both configurations). "Extracted" rows
 simulate Magic's extraction of the drawn core with the bias and phase generators as schematics,
 and signoff labels them "on the schematic" because of those two. Model rows come from the model
@@ -199,9 +199,12 @@ its measured run time when it starts.
 ## Run time
 
 CPU time is counted with the stock ngspice build that CI runs (FARM_NGSPICE=0). The
-clean-clone CI run of commit d7c8905 (`env -u HOME CI=true FARM_NGSPICE=0 bash .ci/run` under
-`/usr/bin/time` on 2026-12-22, on an 8-core machine with no other work on it) took 28.4 minutes
-of wall time and 129.9 CPU-minutes, and ended 273 passed, 0 failed.
+clean-clone CI run of commit b85d362 (`git clone . ../ci-check`, then `FARM_NGSPICE=0 CI=true
+bash .ci/run` inside it under `/usr/bin/time` on 2026-12-22, on an 8-core machine with no other
+work on it) took 31.0 minutes of wall time and 139.6 CPU-minutes (user plus system), and ended
+274 passed, 0 failed, with SIGNOFF PASS on both configurations. The run of commit d7c8905, which
+differs from it in documents and one test, printed the same figures in 28.4 minutes and 129.9
+CPU-minutes.
 
 Each bench's CPU-minutes, from `signoff sim CONFIG BENCH --corner C -j 1` runs with the stock
 build on the same machine on 2026-12-21 and 22: convert, model and standby on commits 8357a7c

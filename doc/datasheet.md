@@ -108,7 +108,7 @@ second release gives the settled code.
 
 ## Performance
 
-Every figure in this table comes from the clean-clone CI run of commit d7c8905, which ran
+Every figure in this table comes from the clean-clone CI run of commit b85d362, which ran
 `signoff run` on signoff/bohrix.toml and signoff/bohrix_core.toml with the stock ngspice. The
 source column says what was simulated. "Extracted" is Magic's extraction of the drawn core
 (capacitance only) with the bias and phase generators as schematics, "schematic" is a block's
@@ -183,7 +183,7 @@ resistance and capacitance) and ff (1.98 V, 105 °C, low resistance and capacita
 
 ## Power and area
 
-The figures come from the CI run of commit d7c8905, as the results above.
+The figures come from the CI run of commit b85d362, as the results above.
 
 | item | value | source |
 |---|---|---|
@@ -215,7 +215,7 @@ commit d7c8905.
 
 **Input beyond full scale.** In the model, inputs of 1.1 to 1.5 times full scale of either sign
 give exactly 4095 or 0 at all three corners, with no code folding back (`model` bench of the CI
-run of commit d7c8905, four conversions at each of ten levels, noise on). The logic clamps the
+run of commit b85d362, four conversions at each of ten levels, noise on). The logic clamps the
 weighted sum, so the codes saturate as long as the residues stay monotonic. This was not shown
 on transistors, because no transistor bench drives the input past full scale, and beyond ±0.6 V
 the model extrapolates its cubic fits and limits the OTA outputs to ±1.2 V, a hand estimate of
