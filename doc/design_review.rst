@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
 the worst corner. Each finding below shows its failing case, how much it hurts, what was changed,
 and which test or run now covers it. Findings 10 and 11 come from a second review of the plan
 and were checked against the logic built here. Findings 12 to 17 come from a review of the
-first whole converter and of its planned repair, and findings 18 to 22 from a review of the
-drawn core and of the model's plan.
+first whole converter and of its planned repair, and findings 18 to 21 from a review of the
+drawn core and of the model's plan. Finding 22 comes from a review of the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -224,6 +224,12 @@ drawn core and of the model's plan.
        earlier bench. An encoder one column high (81 misses), a halving that stops one step
        early (12) and a bracket moved to one past the middle (13) were run in scratch copies
        with the bench of commit 631c4fa and are caught too.
+   * - 22
+     - A RADIX held from −40 °C to 105 °C misses ±3 LSB; ideal sampling hides the input
+       switch's distortion at ss.
+     - misleads the user
+     - The datasheet states both.
+     - No bench; the datasheet's known limits.
 
 As built, the comparator decides on held copies of the OTA outputs, behind switches that the
 phase generator opens after φ1 falls and before CMPCLK rises. Over 30 fixed-seed samples

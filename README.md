@@ -48,7 +48,7 @@ datasheet lists every row.
 
 | row | source | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| SNDR near Nyquist (model.sndr_db) | model | ≥ 58 dB (stretch 62) | 64.96 dB | 63.24 dB | 63.08 dB |
+| SNDR near Nyquist (model.sndr_db) | model, ideal sampling | ≥ 58 dB (stretch 62) | 64.96 dB | 63.24 dB | 63.08 dB |
 | INL, untrimmed (model.inl_lsb) | model | ±3 LSB | −0.41 LSB | 1.67 LSB | −0.78 LSB |
 | DC error against the endpoint line (convert.dc_error_lsb) | extracted | ≤ 3 LSB | 0.80 LSB | 0.84 LSB | 0.89 LSB |
 | same, two mismatch samples at tt | extracted | ≤ 3 LSB | 0.82 and 0.34 LSB | | |

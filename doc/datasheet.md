@@ -118,7 +118,7 @@ OpenROAD flow. Limits in parentheses are stretch goals, which gate nothing.
 
 | parameter | source | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| SNDR, −0.5 dBFS at 124.45 kHz | model | ≥ 58 dB (62) | 64.96 dB | 63.24 dB | 63.08 dB |
+| SNDR, −0.5 dBFS at 124.45 kHz | model, ideal sampling | ≥ 58 dB (62) | 64.96 dB | 63.24 dB | 63.08 dB |
 | INL, untrimmed | model | ±3 LSB | −0.41 LSB | 1.67 LSB | −0.78 LSB |
 | input-referred noise, estimate from .noise | model | | 205 µV | 162 µV | 253 µV |
 | DC error against the endpoint line, five levels | extracted | ≤ 3 LSB | 0.80 LSB | 0.84 LSB | 0.89 LSB |
@@ -226,9 +226,18 @@ Each step's noise comes from .noise of the core in its sample, hold and amplify 
 and the model draws seeded Gaussian noise of that size. The comparator's own noise was not
 simulated and is set to zero in the model.
 
-**Radix tracking.** The radix is measured at power-on and on CAL only. It differs between
-corners (1.8970 | 1.8960 | 1.8960 at tt, ss and ff on transistors), so the host should raise CAL
-after a large change of temperature or supply. Background tracking is not built.
+**Sampling near Nyquist.** The model samples its input ideally, so its SNDR leaves out the
+input switch's distortion at 124.45 kHz. That distortion is largest at ss, where the
+converter's SNDR near Nyquist lies below the model's figure and below the 62 dB goal. No bench
+of the macro drives the transistor front end with a sine near Nyquist.
+
+**Radix tracking.** The radix is measured at power-on and on CAL only. The accuracy figures
+hold for a RADIX calibrated at the present temperature and supply. The radix moves with both,
+and codes decoded with a RADIX held from −40 °C to 105 °C miss the ±3 LSB DC accuracy limit, so
+the host must raise CAL whenever the temperature or supply may have moved since the last
+calibration, for example at every wake from PD (a CAL raised while PD is high is served at the
+wake). No bench of the macro holds a RADIX across a change of temperature or supply.
+Background tracking is not built.
 
 **The model's calibration spread.** With noise on, the model's four searches can land on
 different columns (60, 61, 62 and 61 at tt), and their sum sets RADIX. On transistors the
