@@ -229,7 +229,7 @@ drawn core and of the model's plan. Finding 22 comes from a review of the datash
        switch's distortion at ss.
      - misleads the user
      - The datasheet states both.
-     - No bench; the datasheet's known limits.
+     - Neither case is a bench here; the datasheet's known limits.
 
 As built, the comparator decides on held copies of the OTA outputs, behind switches that the
 phase generator opens after φ1 falls and before CMPCLK rises. Over 30 fixed-seed samples

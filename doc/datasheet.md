@@ -10,7 +10,8 @@ measures it by β-expansion self-estimation and weighs the bits with what it mea
 
 The macro was designed for the multiplexed resistive-bridge channels of a sensor chip, which
 powers it down between bursts. Its analog blocks draw about 1 µA in power-down, and it is back
-to full accuracy 0.5 µs after PD is released.
+to full accuracy 0.5 µs after PD is released, as long as the temperature and supply have not
+moved since the last calibration (see Radix tracking under Known limits).
 
 ```
               VINP VINN   VREFP VREFN VCM
@@ -227,9 +228,10 @@ and the model draws seeded Gaussian noise of that size. The comparator's own noi
 simulated and is set to zero in the model.
 
 **Sampling near Nyquist.** The model samples its input ideally, so its SNDR leaves out the
-input switch's distortion at 124.45 kHz. That distortion is largest at ss, where the
-converter's SNDR near Nyquist lies below the model's figure and below the 62 dB goal. No bench
-of the macro drives the transistor front end with a sine near Nyquist.
+input switch's distortion at 124.45 kHz. That distortion is largest at ss, where the switch's
+on-resistance is highest (the project rows above), and there the converter's SNDR near Nyquist
+lies below the model's figure and below the 62 dB goal. No bench of the macro drives the
+transistor front end with a sine near Nyquist.
 
 **Radix tracking.** The radix is measured at power-on and on CAL only. The accuracy figures
 hold for a RADIX calibrated at the present temperature and supply. The radix moves with both,
