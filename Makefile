@@ -106,7 +106,7 @@ plots:
 
 # everything CI runs
 test: netlist rtl layout merged
-	@echo "test: everything CI runs, measured at 31.0 minutes and 139.6 CPU-minutes on eight cores (commit b85d362)"
+	@echo "test: everything CI runs, measured at 33.2 minutes and 152.8 CPU-minutes on eight cores (commit ad34a50)"
 	tclsh tests/run.tcl $(CONFIGS)
 
 clean:
