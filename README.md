@@ -203,8 +203,9 @@ clean-clone CI run of commit ad34a50 (`git clone . ../ci-check`, then `time FARM
 CI=true bash .ci/run` inside it on 2026-12-22, on an 8-core machine) took 33.2 minutes of wall
 time and 152.8 CPU-minutes (user 151.4 plus system 1.3), and ended 274 passed, 0 failed, with
 SIGNOFF PASS on both configurations. It differs from commit b85d362, whose run the results
-above quote, in documents only, and printed the same rows; that run took 31.0 minutes and 139.6
-CPU-minutes, and the run of commit d7c8905 took 28.4 minutes and 129.9 CPU-minutes.
+above quote, in documents only; its printed SNDR, noise, offset, gain, wake and radix-agreement
+figures equal those quoted (other rows were not compared). The run of b85d362 took 31.0 minutes
+and 139.6 CPU-minutes, and the run of commit d7c8905 28.4 minutes and 129.9 CPU-minutes.
 
 Each bench's CPU-minutes, from `signoff sim CONFIG BENCH --corner C -j 1` runs with the stock
 build on the same machine on 2026-12-21 and 22: convert, model and standby on commits 8357a7c
